@@ -1,0 +1,88 @@
+# ============================================================================
+# Makefile   build, benches and checks of ULVR16X16
+# ============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIG     := signoff/ulvr16x16.toml
+CORNER     ?= tt
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all deps netlist sequencer main sim test pytest signoff clean
+
+all: deps netlist sequencer main
+
+# ----------------------------------------------------------------------------
+# Tools and packages
+# ----------------------------------------------------------------------------
+
+TOOLS := ngspice xschem yosys iverilog signoff
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/sky130A || { echo "missing kit: $(PDK_ROOT)/sky130A" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@mkdir -p build && touch $@
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+
+sequencer: build/spice/ulvr_sequencer.spice
+
+build/synth/ulvr_sequencer.json: rtl/ulvr_sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/ulvr_sequencer.log -c scripts/synth_sequencer.tcl
+
+build/spice/ulvr_sequencer.spice: build/synth/ulvr_sequencer.json scripts/gate_spice.py
+	$(PYTHON) scripts/gate_spice.py $< -o $@
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+# main job: the retention bench at the typical corner
+main: deps netlist sequencer
+	signoff sim $(CONFIG) retention --corner tt
+
+# one bench at one corner: make sim BENCH=qsnm_ret CORNER=fs_hot
+sim: netlist sequencer
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+test: deps pytest signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist sequencer
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

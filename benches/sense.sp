@@ -1,0 +1,246 @@
+* sense.sp   one column read at the macro's sense timing
+* ============================================================================
+
+* value under test, stepped by the control block
+.param bit = 0
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vdd   vdd   0  {vdd}
+vvdd  vvdd  0  {vdd}
+vret  vret  0  {vret}
+
+* ----------------------------------------------------------------------------
+* Clock and registered inputs
+* ----------------------------------------------------------------------------
+* Every input moves 150 ps after a rising edge, as a register output would,
+* and reaches the blocks through a kit buffer.
+vclk  clks  0  pulse(0 {vdd} 2n 150p 150p 9.85n 20n)
+rclk  clks  clk  1k
+
+va0   a0s  0  pwl(0 {vdd*bit}     2.15n {vdd*bit}     2.3n {vdd*(1-bit)})
+va1   a1s  0  pwl(0 {vdd*(1-bit)} 2.15n {vdd*(1-bit)} 2.3n {vdd*bit})
+va2   a2s  0  pwl(0 {vdd*bit}     2.15n {vdd*bit}     2.3n {vdd*(1-bit)})
+va3   a3s  0  pwl(0 {vdd*(1-bit)} 2.15n {vdd*(1-bit)} 2.3n {vdd*bit})
+vd    ds   0  pwl(0 {vdd*bit}     22.15n {vdd*bit}    22.3n {vdd*(1-bit)})
+vwr   wrs  0  pwl(0 {vdd}         22.15n {vdd}        22.3n 0)
+vrd   rds  0  pwl(0 0             22.15n 0            22.3n {vdd})
+
+ra0   a0s  a0i  1k
+ra1   a1s  a1i  1k
+ra2   a2s  a2i  1k
+ra3   a3s  a3i  1k
+rd    ds   di   1k
+rwr   wrs  wri  1k
+rrd   rds  rdi  1k
+
+xba0  a0i  0 0 vdd vdd  a0   sky130_fd_sc_hd__buf_2
+xba1  a1i  0 0 vdd vdd  a1   sky130_fd_sc_hd__buf_2
+xba2  a2i  0 0 vdd vdd  a2   sky130_fd_sc_hd__buf_2
+xba3  a3i  0 0 vdd vdd  a3   sky130_fd_sc_hd__buf_2
+xbd   di   0 0 vdd vdd  d    sky130_fd_sc_hd__buf_2
+xbwr  wri  0 0 vdd vdd  wr   sky130_fd_sc_hd__buf_1
+xbrd  rdi  0 0 vdd vdd  rd   sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Timing control
+* ----------------------------------------------------------------------------
+* Kit cells stand in for the macro's control and follow its timing: WLEN
+* about 1.2 ns after CLK at ss, SAE a clkdlybuf4s50 and a buf_1 after WLEN,
+* and the precharge held off until that delayed WLEN has fallen. The
+* clkdlybuf4s cells track the decoder across corners, where dlygate4sd3 is
+* faster at ss, 0 C than at tt and would not.
+xck0  clk   0 0 vdd vdd  ck0   sky130_fd_sc_hd__buf_2
+xdw1  ck0   0 0 vdd vdd  ckw1  sky130_fd_sc_hd__clkdlybuf4s50_1
+xdw2  ckw1  0 0 vdd vdd  ckw2  sky130_fd_sc_hd__clkdlybuf4s25_1
+xwlen ckw2  0 0 vdd vdd  wlen  sky130_fd_sc_hd__buf_4
+xdl1  wlen  0 0 vdd vdd  wlenm sky130_fd_sc_hd__clkdlybuf4s50_1
+xdl2  wlenm 0 0 vdd vdd  wlenl sky130_fd_sc_hd__buf_1
+xsae  wlenl rd 0 0 vdd vdd  sae   sky130_fd_sc_hd__and2_4
+xwren wlen  wr 0 0 vdd vdd  wren  sky130_fd_sc_hd__and2_4
+xpreb ck0 wlenl 0 0 vdd vdd  preb  sky130_fd_sc_hd__or2_2
+
+* gates of the other 15 columns
+csae   sae   0  80f
+cwren  wren  0  130f
+cpreb  preb  0  70f
+
+* ----------------------------------------------------------------------------
+* Row decoder and wordline drivers
+* ----------------------------------------------------------------------------
+xpdl  a0 a1 wlen  pbl0 pbl1 pbl2 pbl3  vdd 0  ulvr_predecoder
+xpdh  a2 a3 vdd   pbh0 pbh1 pbh2 pbh3  vdd 0  ulvr_predecoder
+
+xnor0   pbl0 pbh0  y0   vdd 0  ulvr_row_nor
+xnor1   pbl1 pbh0  y1   vdd 0  ulvr_row_nor
+xnor2   pbl2 pbh0  y2   vdd 0  ulvr_row_nor
+xnor3   pbl3 pbh0  y3   vdd 0  ulvr_row_nor
+xnor4   pbl0 pbh1  y4   vdd 0  ulvr_row_nor
+xnor5   pbl1 pbh1  y5   vdd 0  ulvr_row_nor
+xnor6   pbl2 pbh1  y6   vdd 0  ulvr_row_nor
+xnor7   pbl3 pbh1  y7   vdd 0  ulvr_row_nor
+xnor8   pbl0 pbh2  y8   vdd 0  ulvr_row_nor
+xnor9   pbl1 pbh2  y9   vdd 0  ulvr_row_nor
+xnor10  pbl2 pbh2  y10  vdd 0  ulvr_row_nor
+xnor11  pbl3 pbh2  y11  vdd 0  ulvr_row_nor
+xnor12  pbl0 pbh3  y12  vdd 0  ulvr_row_nor
+xnor13  pbl1 pbh3  y13  vdd 0  ulvr_row_nor
+xnor14  pbl2 pbh3  y14  vdd 0  ulvr_row_nor
+xnor15  pbl3 pbh3  y15  vdd 0  ulvr_row_nor
+
+xwd0   y0   wl0   vdd 0  ulvr_wl_driver
+xwd1   y1   wl1   vdd 0  ulvr_wl_driver
+xwd2   y2   wl2   vdd 0  ulvr_wl_driver
+xwd3   y3   wl3   vdd 0  ulvr_wl_driver
+xwd4   y4   wl4   vdd 0  ulvr_wl_driver
+xwd5   y5   wl5   vdd 0  ulvr_wl_driver
+xwd6   y6   wl6   vdd 0  ulvr_wl_driver
+xwd7   y7   wl7   vdd 0  ulvr_wl_driver
+xwd8   y8   wl8   vdd 0  ulvr_wl_driver
+xwd9   y9   wl9   vdd 0  ulvr_wl_driver
+xwd10  y10  wl10  vdd 0  ulvr_wl_driver
+xwd11  y11  wl11  vdd 0  ulvr_wl_driver
+xwd12  y12  wl12  vdd 0  ulvr_wl_driver
+xwd13  y13  wl13  vdd 0  ulvr_wl_driver
+xwd14  y14  wl14  vdd 0  ulvr_wl_driver
+xwd15  y15  wl15  vdd 0  ulvr_wl_driver
+
+* ----------------------------------------------------------------------------
+* Column
+* ----------------------------------------------------------------------------
+xc0   bl blb  wl0   vvdd vret 0  ulvr_cell
+xc1   bl blb  wl1   vvdd vret 0  ulvr_cell
+xc2   bl blb  wl2   vvdd vret 0  ulvr_cell
+xc3   bl blb  wl3   vvdd vret 0  ulvr_cell
+xc4   bl blb  wl4   vvdd vret 0  ulvr_cell
+xc5   bl blb  wl5   vvdd vret 0  ulvr_cell
+xc6   bl blb  wl6   vvdd vret 0  ulvr_cell
+xc7   bl blb  wl7   vvdd vret 0  ulvr_cell
+xc8   bl blb  wl8   vvdd vret 0  ulvr_cell
+xc9   bl blb  wl9   vvdd vret 0  ulvr_cell
+xc10  bl blb  wl10  vvdd vret 0  ulvr_cell
+xc11  bl blb  wl11  vvdd vret 0  ulvr_cell
+xc12  bl blb  wl12  vvdd vret 0  ulvr_cell
+xc13  bl blb  wl13  vvdd vret 0  ulvr_cell
+xc14  bl blb  wl14  vvdd vret 0  ulvr_cell
+xc15  bl blb  wl15  vvdd vret 0  ulvr_cell
+
+xpre  preb 0     bl blb  vdd 0  ulvr_precharge
+xwrd  d    wren  bl blb  vdd 0  ulvr_write_driver
+xsa   sae  bl blb  q     vdd 0  ulvr_sense_amp
+
+* wire estimates and the output load
+cbl   bl    0  20f
+cblb  blb   0  20f
+cq    q     0  10f
+cwl0  wl0   0  15f
+cwl1  wl1   0  15f
+cwl2  wl2   0  15f
+cwl3  wl3   0  15f
+cwl4  wl4   0  15f
+cwl5  wl5   0  15f
+cwl6  wl6   0  15f
+cwl7  wl7   0  15f
+cwl8  wl8   0  15f
+cwl9  wl9   0  15f
+cwl10 wl10  0  15f
+cwl11 wl11  0  15f
+cwl12 wl12  0  15f
+cwl13 wl13  0  15f
+cwl14 wl14  0  15f
+cwl15 wl15  0  15f
+
+* ----------------------------------------------------------------------------
+* Initial state
+* ----------------------------------------------------------------------------
+* Every cell starts at the opposite of bit, so the write flips the target and
+* the read sees 15 cells of the other value on the column. Q starts wrong too.
+.ic v(xc0.q)={vdd*(1-bit)}  v(xc0.qb)={vdd*bit}
+.ic v(xc1.q)={vdd*(1-bit)}  v(xc1.qb)={vdd*bit}
+.ic v(xc2.q)={vdd*(1-bit)}  v(xc2.qb)={vdd*bit}
+.ic v(xc3.q)={vdd*(1-bit)}  v(xc3.qb)={vdd*bit}
+.ic v(xc4.q)={vdd*(1-bit)}  v(xc4.qb)={vdd*bit}
+.ic v(xc5.q)={vdd*(1-bit)}  v(xc5.qb)={vdd*bit}
+.ic v(xc6.q)={vdd*(1-bit)}  v(xc6.qb)={vdd*bit}
+.ic v(xc7.q)={vdd*(1-bit)}  v(xc7.qb)={vdd*bit}
+.ic v(xc8.q)={vdd*(1-bit)}  v(xc8.qb)={vdd*bit}
+.ic v(xc9.q)={vdd*(1-bit)}  v(xc9.qb)={vdd*bit}
+.ic v(xc10.q)={vdd*(1-bit)} v(xc10.qb)={vdd*bit}
+.ic v(xc11.q)={vdd*(1-bit)} v(xc11.qb)={vdd*bit}
+.ic v(xc12.q)={vdd*(1-bit)} v(xc12.qb)={vdd*bit}
+.ic v(xc13.q)={vdd*(1-bit)} v(xc13.qb)={vdd*bit}
+.ic v(xc14.q)={vdd*(1-bit)} v(xc14.qb)={vdd*bit}
+.ic v(xc15.q)={vdd*(1-bit)} v(xc15.qb)={vdd*bit}
+.ic v(xsa.ql)={vdd*(1-bit)} v(xsa.qlb)={vdd*bit}
+
+.save v(vdd) v(clk) v(sae) v(bl) v(blb) v(q) v(wl5) v(wl10)
+.save v(xsa.sn) v(xsa.rn)
+
+* ----------------------------------------------------------------------------
+* Write then read, once for each value
+* ----------------------------------------------------------------------------
+* Run 0 writes and reads a 0 in row 5, run 1 a 1 in row 10, with the same
+* mismatch draw. Each measure starts at -1, so one that finds nothing is
+* counted as a read error. Q is sampled 1.5 ns after SAE. The step is held
+* at 20 ps because a 50 ps step let the latch resolve a small split the wrong
+* way at ff_hot.
+.control
+set errors = 0
+set least = 10
+foreach bit 0 1
+  if $bit gt 0
+    alterparam bit = $bit
+    reset
+  end
+  tran 5p 28n 0 20p
+
+  let half    = vdd[0] / 2
+  let wl      = v(wl5) * (1 - $bit) + v(wl10) * $bit
+  let latch   = v(xsa.rn) * (1 - $bit) + v(xsa.sn) * $bit
+  let split   = (v(bl) - v(blb)) * (2 * $bit - 1)
+  let t_clk   = -1
+  let t_wl    = -1
+  let t_split = -1
+  let t_sae   = -1
+  let t_sa    = -1
+  let t_q     = -1
+  meas tran t_clk   when v(clk)=$&half rise=2
+  meas tran t_wl    when wl=$&half rise=2
+  meas tran t_split when split=0.12 rise=1 td=$&t_clk
+  meas tran t_sae   when v(sae)=$&half rise=1
+  meas tran t_sa    when latch=$&half fall=1
+  meas tran t_q     when v(q)=$&half cross=1
+
+  let t_check  = t_sae + 1.5e-9
+  let q_check  = -1
+  let split_at = -1
+  meas tran q_check  find v(q) at=$&t_check
+  meas tran split_at find split at=$&t_sae
+
+  let missing = (t_clk lt 0) + (t_wl lt 0) + (t_split lt 0) + (t_sae lt 0) + (t_sa lt 0) + (t_q lt 0)
+  let missing = missing + (q_check lt -0.5) + (split_at lt -0.5)
+  let wrong   = abs(q_check - $bit * vdd[0]) gt 0.1 * vdd[0]
+  let bad     = (missing + wrong) gt 0
+  let split{$bit}_mv  = 1000 * split_at
+  let split{$bit}_ps  = 1e12 * (t_split - t_wl)
+  let wl{$bit}_ns     = 1e9 * (t_wl - t_clk)
+  let sae{$bit}_ns    = 1e9 * (t_sae - t_clk)
+  let sa{$bit}_ps     = 1e12 * (t_sa - t_sae)
+  let q{$bit}_ns      = 1e9 * (t_q - t_sae)
+  let access{$bit}_ns = 1e9 * (t_q - t_clk)
+  print missing bad split{$bit}_mv split{$bit}_ps wl{$bit}_ns sae{$bit}_ns sa{$bit}_ps q{$bit}_ns access{$bit}_ns
+
+  let errors = $errors + bad
+  set errors = $&errors
+  let least = $least
+  if split_at lt least
+    let least = split_at
+  end
+  set least = $&least
+end
+
+let read_errors = $errors
+let split_mv = 1000 * $least
+print read_errors split_mv
+.endc

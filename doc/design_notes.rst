@@ -1,0 +1,125 @@
+===========================
+ULVR16X16 design notes
+===========================
+
+Each note records a design failure met while the macro was built, with its
+cause and its fix. Figures are from schematic runs unless a note says
+otherwise.
+
+1 Cell
+======
+
+1.1 The planned cell does not hold data in retention
+----------------------------------------------------
+
+With pfet_01v8_lvt pull-ups of 0.42/0.35 the cell was not bistable on 0.38 V
+at tt, ff_hot and fs_hot. At tt the two storage nodes stood only 89 mV apart
+once the initial state was released. The lvt pull-up with zero gate bias
+leaks 1.0 nA at tt, 79 nA at ff_hot and 196 nA at fs_hot, while the
+nfet_01v8 pull-down carries only 0.8 to 1.6 nA with 0.38 V on its gate. In
+this kit fs is the slow-n, fast-p corner, and the lvt threshold moves by about
+0.155 V there. The pull-ups are now regular pfet_01v8 of 0.42/0.25. This
+departs from the cell description of the specification, which names
+pfet_01v8_lvt at L 0.35 for the pull-ups; the feedback devices keep that
+device.
+
+1.2 No hysteresis in this topology
+----------------------------------
+
+The transfer-curve bench (``benches/cell_vtc.sp``) finds at most 0.006 mV of
+hysteresis at any corner, in retention and at VDDH. The feedback device runs
+from the output to the PD1-PD2 node, so every current that the pull-up sends
+into the output reaches ground through PD2. The feedback then shifts the trip
+point but adds no regeneration of its own. A real Schmitt mode would need the
+PD1-PD2 node fed from VVDD under control of the output. The feedback device is
+kept because it still raises the worst retention QSNM (96.8 mV at sf_cold
+against 82.3 mV without it at fs_hot). The plan's fallback, the feedback gate
+on VSS, gives 84.8 mV at sf_cold and was not taken.
+
+1.3 PD1 at minimum length is weak below threshold
+-------------------------------------------------
+
+At L 0.15 the nfet_01v8 threshold is 0.77 V against 0.67 V at L 0.30 (reverse
+short-channel effect), so the minimum-length PD1 conducted less in
+retention. PD1 is now 0.84/0.30 and PD2 0.84/0.50.
+
+1.4 A fast noise ramp overstates QSNM
+-------------------------------------
+
+With a 40 ms retention ramp, sf_cold read 118 mV where the quasi-static value
+at that sizing was 45 mV, and the read margin read about 50 mV high with a
+200 ns ramp. The storage nodes move on picoamperes and slow down near the
+flip. The QSNM benches now ramp over 2000 s (retention) and 100 us (read) of
+simulated time with a fixed step count, and halving the rate moves the result
+by 0.05 mV or less.
+
+1.5 Long PWL ramps lost their breakpoints
+-----------------------------------------
+
+The QSNM deck first printed PWL times with six significant digits, which
+merged neighbouring breakpoints on the long ramps and cut runs short. Times
+are now written with twelve digits.
+
+2 Power switches
+================
+
+2.1 Switch-driver detector tripped on the wrong side
+----------------------------------------------------
+
+The first header-gate detector tripped about 0.6 V above ground, so RETON
+could rise while the header still conducted. It now trips 0.6 to 0.9 V below
+VDDH, and because HDRG is pulled up hard the gate is within 7 mV of VDDH when
+RETON starts to rise (``benches/switch_driver.sp``, every corner).
+
+3 Timing control and sequencer
+==============================
+
+3.1 Back-to-back accesses opened the old row
+--------------------------------------------
+
+With a plain EN register and WLEN formed from it and CLK, a second access in
+the next cycle opened the wordline of the old address at the clock edge until
+the address registers updated. The EN and WE registers are now cleared after
+each falling edge of CLK, so WLEN starts from the register's own rising edge
+together with the new address.
+
+3.2 SAE came too early for the real wordline
+--------------------------------------------
+
+In the first cut the wordline rose 2.04 ns after CLK at ss_cold and SAE only
+0.29 ns later. The timing logic now has a lightly loaded clock buffer of its
+own, WLEN is a nand4 with an inv_4, and the SAE delay chain starts from WLEN.
+The wordline now rises 1.73 ns after CLK at ss_cold and SAE follows 0.85 ns
+later.
+
+3.3 Delay cells that do not slow down at ss
+-------------------------------------------
+
+dlygate4sd3_1 was faster at ss_cold (0.37 ns) than at tt (0.43 ns). The delay
+chains use clkdlybuf4s50 and buf cells, whose delay scales like the rest of
+the logic.
+
+3.4 Tie cell taken for an open input
+------------------------------------
+
+Yosys JSON gives pin directions only for connected pins, so the unused LO
+output of the tie cell looked like an unconnected input to
+``scripts/gate_spice.py``. Directions are now read from the library cells.
+
+3.5 Reset not seen at time zero in Icarus
+-----------------------------------------
+
+With rstn low from time zero there is no falling edge, and the outputs stayed
+unknown until the first clock. The sequencer benches assert reset just after
+time zero.
+
+4 Macro benches
+===============
+
+4.1 Macro transient too slow for the CI budget
+----------------------------------------------
+
+The first retention run at tt used ngspice's default sparse solver and took
+about 1 s of CPU for each nanosecond of active simulation, which put one
+corner near 30 CPU minutes. KLU cuts the matrix time by a factor of about
+ten, and the macro decks select it.

@@ -1,0 +1,95 @@
+=====================================
+ULVR16X16 design review findings
+=====================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed against the specification before design work began, and
+again later on a second reading. Each finding below was worked through with a
+concrete case, and each has a test or bench that covers it. The table lists the
+failing case, its severity, the fix and the covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - PARK at ff, 1.98 V, 70 C: the write driver's restore pair fights the
+       park devices, the bitlines sit at 0.1 to 0.25 V and VDDH draws mA.
+     - high
+     - The restore pair is fed through a pFET that conducts only while WREN
+       is high.
+     - leakage bench prints ``vddh_na`` and ``bitline_park_mv`` (largest
+       parked bitline) at every corner.
+   * - R2
+     - A write whose D changes just after the edge stores the next cycle's
+       data, because the wordline opens 1.6 ns after CLK.
+     - high
+     - D is registered with A, WE and EN in ``ulvr_control``.
+     - retention, access and active benches change every input 0.5 ns after
+       each rising edge (``ulvr/stimulus.py``).
+   * - R3
+     - A slewed header gate overlaps the retention switch at entry, and
+       VVDD's charge lands on VRET.
+     - medium
+     - The switch driver turns the header off hard and on slowly, and RETON
+       rises only once the header gate is within 0.2 V of VDDH.
+     - retention bench feeds VRET through 10 ohm and 1 nF and prints
+       ``vret_peak_mv`` and ``vret_sink_peak_ua``. The run with a VRET source
+       that cannot sink is not made yet and stands in the pending list.
+   * - R4
+     - The feedback device cannot hold the PD1-PD2 node at fs, 70 C, so the
+       hysteresis is lost in retention.
+     - high
+     - FB widened to 1.0 um, PD2 lengthened to 0.30 um, AX to 0.25 um.
+     - ``benches/cell_vtc.sp`` and ``qsnm_ret`` (prints ``node_mv``) at every
+       corner.
+   * - R5
+     - An access sampled on the RET edge is destroyed by PARK.
+     - high
+     - DRAIN state lets that access complete before PARK.
+     - retention bench writes word 15 on the RET edge and reads it after
+       wake.
+   * - R6
+     - ngspice's default gmin shunts the PD1-PD2 node at 0 C.
+     - high
+     - Every retention run sets gmin to 1e-15.
+     - ``qsnm_ret`` prints ``node_mv``; one run with gmin cut tenfold further
+       is recorded in the design notes.
+   * - R7
+     - The sign-off run did not fit a two-core machine.
+     - high
+     - 120 CPU-minute budget, clock stopped during the hold, one read per
+       value in the sense bench.
+     - README keeps the CPU time of each bench and the last CI wall time.
+   * - R8
+     - A short leakage window measures node settling, not leakage.
+     - high
+     - Leakage is taken once two successive 1 us averages agree within 2%.
+     - leakage bench prints every window average (``window1_na`` on) and
+       fails when no two agree.
+   * - R9
+     - The model counts the header current twice.
+     - medium
+     - The model keeps the current balance of VVDD and compares each rail.
+     - model bench, not built yet (pending).
+   * - S1
+     - The retention switch never turns on, VVDD floats near VDDH on its
+       own charge, and every retention row still passes.
+     - high
+     - VVDD is measured against VRET just before wake.
+     - retention and leakage benches print ``vvdd_offset_mv``, held to
+       10 mV by the project's row ``vvdd_at_vret``.
+   * - S2
+     - The periphery on VDDH leaks about 250 nA in retention, so the whole
+       macro exceeds the 200 nA main figure while the row passes.
+     - high
+     - Open. A periphery header and wordline clamps are needed, and the
+       200 nA must be divided over the whole macro.
+     - leakage bench prints ``vddh_na``. The item stands in the pending list.

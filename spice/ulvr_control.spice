@@ -1,0 +1,93 @@
+* ============================================================================
+* ulvr_control.spice   input registers and access timing
+* ============================================================================
+
+.subckt ulvr_control CLK EN WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ RDY PARK AR0 AR1 AR2 AR3
++ DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
++ PREB WLEN WREN SAE VDD VSS
+
+* ----------------------------------------------------------------------------
+* Clock buffers
+* ----------------------------------------------------------------------------
+* The access registers and enables get a lightly loaded buffer of their own,
+* so that WLEN leaves as early as the address registers allow.
+
+xclkreg    CLK                                    VSS VSS VDD VDD  clk_reg       sky130_fd_sc_hd__clkbuf_4
+xclkctl    CLK                                    VSS VSS VDD VDD  clk_ctl       sky130_fd_sc_hd__clkbuf_2
+
+* ----------------------------------------------------------------------------
+* Address and data registers
+* ----------------------------------------------------------------------------
+
+xareg0     clk_reg A0                             VSS VSS VDD VDD  AR0           sky130_fd_sc_hd__dfxtp_2
+xareg1     clk_reg A1                             VSS VSS VDD VDD  AR1           sky130_fd_sc_hd__dfxtp_2
+xareg2     clk_reg A2                             VSS VSS VDD VDD  AR2           sky130_fd_sc_hd__dfxtp_2
+xareg3     clk_reg A3                             VSS VSS VDD VDD  AR3           sky130_fd_sc_hd__dfxtp_2
+
+xdreg0     clk_reg D0                             VSS VSS VDD VDD  DR0           sky130_fd_sc_hd__dfxtp_1
+xdreg1     clk_reg D1                             VSS VSS VDD VDD  DR1           sky130_fd_sc_hd__dfxtp_1
+xdreg2     clk_reg D2                             VSS VSS VDD VDD  DR2           sky130_fd_sc_hd__dfxtp_1
+xdreg3     clk_reg D3                             VSS VSS VDD VDD  DR3           sky130_fd_sc_hd__dfxtp_1
+xdreg4     clk_reg D4                             VSS VSS VDD VDD  DR4           sky130_fd_sc_hd__dfxtp_1
+xdreg5     clk_reg D5                             VSS VSS VDD VDD  DR5           sky130_fd_sc_hd__dfxtp_1
+xdreg6     clk_reg D6                             VSS VSS VDD VDD  DR6           sky130_fd_sc_hd__dfxtp_1
+xdreg7     clk_reg D7                             VSS VSS VDD VDD  DR7           sky130_fd_sc_hd__dfxtp_1
+xdreg8     clk_reg D8                             VSS VSS VDD VDD  DR8           sky130_fd_sc_hd__dfxtp_1
+xdreg9     clk_reg D9                             VSS VSS VDD VDD  DR9           sky130_fd_sc_hd__dfxtp_1
+xdreg10    clk_reg D10                            VSS VSS VDD VDD  DR10          sky130_fd_sc_hd__dfxtp_1
+xdreg11    clk_reg D11                            VSS VSS VDD VDD  DR11          sky130_fd_sc_hd__dfxtp_1
+xdreg12    clk_reg D12                            VSS VSS VDD VDD  DR12          sky130_fd_sc_hd__dfxtp_1
+xdreg13    clk_reg D13                            VSS VSS VDD VDD  DR13          sky130_fd_sc_hd__dfxtp_1
+xdreg14    clk_reg D14                            VSS VSS VDD VDD  DR14          sky130_fd_sc_hd__dfxtp_1
+xdreg15    clk_reg D15                            VSS VSS VDD VDD  DR15          sky130_fd_sc_hd__dfxtp_1
+
+* ----------------------------------------------------------------------------
+* Access registers
+* ----------------------------------------------------------------------------
+* Both are cleared by a pulse after each falling edge of CLK. Back-to-back
+* accesses then start every cycle from a rising edge of access, launched
+* with the new address, and never from a stale one at the clock edge.
+* clk_d2 sets the clear pulse to about 1.2 ns at ss and 0.6 ns at ff, well
+* above the minimum reset pulse of the flip-flop.
+
+xaccept    EN RDY                                 VSS VSS VDD VDD  accept        sky130_fd_sc_hd__and2_1
+xwrite     EN WE RDY                              VSS VSS VDD VDD  write         sky130_fd_sc_hd__and3_1
+xaccess    clk_ctl accept clear_b                 VSS VSS VDD VDD  access        sky130_fd_sc_hd__dfrtp_2
+xwraccess  clk_ctl write clear_b                  VSS VSS VDD VDD  write_access  sky130_fd_sc_hd__dfrtp_1
+
+xclear     clk_ctl clk_d2                         VSS VSS VDD VDD  clear_b       sky130_fd_sc_hd__or2b_1
+xclkdly1   clk_ctl                                VSS VSS VDD VDD  clk_d1        sky130_fd_sc_hd__clkdlybuf4s50_1
+xclkdly2   clk_d1                                 VSS VSS VDD VDD  clk_d2        sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* ----------------------------------------------------------------------------
+* Precharge, wordline and write enables
+* ----------------------------------------------------------------------------
+* WLEN and WREN wait for PREB, so the precharge is off before the decoder
+* sees the enable.
+
+xparkinv   PARK                                   VSS VSS VDD VDD  park_b        sky130_fd_sc_hd__inv_1
+xpreb      access clk_ctl PARK wlen_late          VSS VSS VDD VDD  PREB          sky130_fd_sc_hd__a211o_4
+
+xwlennand  access clk_ctl PREB park_b             VSS VSS VDD VDD  wlen_b        sky130_fd_sc_hd__nand4_1
+xwlen      wlen_b                                 VSS VSS VDD VDD  WLEN          sky130_fd_sc_hd__inv_4
+xwrennand  write_access clk_ctl PREB park_b       VSS VSS VDD VDD  wren_b        sky130_fd_sc_hd__nand4_1
+xwren      wren_b                                 VSS VSS VDD VDD  WREN          sky130_fd_sc_hd__inv_4
+
+* ----------------------------------------------------------------------------
+* Sense enable and precharge hold
+* ----------------------------------------------------------------------------
+* SAE follows WLEN through a clkdlybuf4s50 and a buf_1, about 0.95 ns at ss,
+* 1.62 V, 0 C, which with the SAE gate gives 1.3 ns. That covers the decoder
+* and wordline driver (0.45 ns) and leaves 0.85 ns for a 120 mV bitline split,
+* so SAE rises about 2.5 ns after CLK there. Starting the chain at WLEN rather
+* than CLK makes it follow any extra load on WLEN. The end of the chain also
+* holds the precharge off until the selected wordline has fallen.
+
+xwlendly1  WLEN                                   VSS VSS VDD VDD  wlen_mid      sky130_fd_sc_hd__clkdlybuf4s50_1
+xwlendly2  wlen_mid                               VSS VSS VDD VDD  wlen_late     sky130_fd_sc_hd__buf_1
+
+xsae       write_access access clk_ctl wlen_late  VSS VSS VDD VDD  SAE           sky130_fd_sc_hd__and4b_4
+
+.ends ulvr_control

@@ -1,0 +1,58 @@
+# ============================================================================
+# ulvr/waves.py   waveform files written by ngspice wrdata
+# ============================================================================
+
+import numpy as np
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+
+    if not lines:
+        raise WaveError(f"{path} is empty")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise WaveError(f"{path} has no header line starting with 'time'")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise WaveError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise WaveError(f"{path}:{number}: {error}") from error
+
+    if len(rows) < 2:
+        raise WaveError(f"{path} holds fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def vector(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise WaveError(f"vector {name} is missing") from None
+
+
+def value_at(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise WaveError(f"time {at:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(at, time, values))
