@@ -4,7 +4,9 @@
 .include benches/macro_harness.inc
 .include benches/leakage_stimulus.inc
 
-.option gmin=1e-15
+* Gear integration, because trapezoidal steps of 200 ns ring on the supply
+* currents and their window averages no longer cancel.
+.option gmin=1e-15 method=gear
 .tran 0.1n {tstop} 0 200n
 
 .control

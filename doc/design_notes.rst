@@ -71,10 +71,38 @@ could rise while the header still conducted. It now trips 0.6 to 0.9 V below
 VDDH, and because HDRG is pulled up hard the gate is within 7 mV of VDDH when
 RETON starts to rise (``benches/switch_driver.sp``, every corner).
 
-3 Timing control and sequencer
+3 Periphery
+===========
+
+3.1 The SR latch biased the sense amplifier
+-------------------------------------------
+
+With the set and reset inputs at the top of the NAND stacks, the latch nodes of
+the StrongARM stage saw a load that depended on the stored Q, and a 30 mV split
+resolved the wrong way at tt. The SN and RN transistors now sit at the bottom
+of the NAND stacks, so both sides see the same load.
+
+3.2 A coarse time step resolved small splits the wrong way
+----------------------------------------------------------
+
+With a 50 ps maximum step the latch resolved splits of 10 and 30 mV the wrong
+way at ff_hot, and resolved them correctly at 5 to 20 ps. The sense-amplifier
+design bench runs at 5 ps, the column bench at 20 ps and the other periphery
+benches at 10 ps.
+
+3.3 Wordline drivers dominate the periphery leakage
+---------------------------------------------------
+
+In the park state at ff_hot the periphery draws about 3.5 uA from VDDH, of
+which 1.5 uA is the row decoder and wordline drivers, mostly the 16 output
+pFETs of 4.0 um. This is an open item, not a fixed one. A trial with the output
+pFET as pfet_01v8_hvt cut the row part to 228 nA and slowed the wordline rise at
+ss_cold from 170 to 237 ps (10 to 90%).
+
+4 Timing control and sequencer
 ==============================
 
-3.1 Back-to-back accesses opened the old row
+4.1 Back-to-back accesses opened the old row
 --------------------------------------------
 
 With a plain EN register and WLEN formed from it and CLK, a second access in
@@ -83,7 +111,7 @@ the address registers updated. The EN and WE registers are now cleared after
 each falling edge of CLK, so WLEN starts from the register's own rising edge
 together with the new address.
 
-3.2 SAE came too early for the real wordline
+4.2 SAE came too early for the real wordline
 --------------------------------------------
 
 In the first cut the wordline rose 2.04 ns after CLK at ss_cold and SAE only
@@ -92,34 +120,54 @@ own, WLEN is a nand4 with an inv_4, and the SAE delay chain starts from WLEN.
 The wordline now rises 1.73 ns after CLK at ss_cold and SAE follows 0.85 ns
 later.
 
-3.3 Delay cells that do not slow down at ss
+4.3 Delay cells that do not slow down at ss
 -------------------------------------------
 
 dlygate4sd3_1 was faster at ss_cold (0.37 ns) than at tt (0.43 ns). The delay
 chains use clkdlybuf4s50 and buf cells, whose delay scales like the rest of
 the logic.
 
-3.4 Tie cell taken for an open input
+4.4 Tie cell taken for an open input
 ------------------------------------
 
 Yosys JSON gives pin directions only for connected pins, so the unused LO
 output of the tie cell looked like an unconnected input to
 ``scripts/gate_spice.py``. Directions are now read from the library cells.
 
-3.5 Reset not seen at time zero in Icarus
+4.5 Reset not seen at time zero in Icarus
 -----------------------------------------
 
 With rstn low from time zero there is no falling edge, and the outputs stayed
 unknown until the first clock. The sequencer benches assert reset just after
 time zero.
 
-4 Macro benches
+5 Macro benches
 ===============
 
-4.1 Macro transient too slow for the CI budget
+5.1 Macro transient too slow for the CI budget
 ----------------------------------------------
 
 The first retention run at tt used ngspice's default sparse solver and took
 about 1 s of CPU for each nanosecond of active simulation, which put one
 corner near 30 CPU minutes. KLU cuts the matrix time by a factor of about
 ten, and the macro decks select it.
+
+5.2 Leakage at the cold corners settles for hundreds of microseconds
+--------------------------------------------------------------------
+
+After entry the high-side PD1-PD2 nodes creep down towards the storage node
+through the subthreshold current of the feedback device, and the charge flows
+into VRET. At ss_cold the sum of the rail currents still fell by 3.5% a
+microsecond after 80 us of hold, and at sf_cold the VRET current changed sign
+(from sinking to sourcing) only after about 195 us, while at ff_hot it settled
+within 2 us. The leakage bench holds retention for 400 us with the clock
+stopped, so that the rule of two successive 1 us averages within 2% can be met
+at every corner.
+
+5.3 Trapezoidal integration rang on the supply currents
+-------------------------------------------------------
+
+With 200 ns steps in the hold, the trapezoidal rule made the VDDH and VDDA
+currents alternate in sign from one point to the next (about 79 uA at
+ss_cold), and their window averages gave 2.8 uA of periphery current where
+Gear integration gives 0.3 nA. The leakage bench uses Gear integration.

@@ -241,3 +241,11 @@ def test_committed_stimulus_matches_its_generator():
 def test_unknown_schedule_fails():
     with pytest.raises(ValueError):
         stimulus.schedule("nokit")
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 2e-6, 21)
+    values = np.full_like(time, 5e-9)
+    assert leakage.window_average(time, values, 0.5e-6, 1.5e-6) == pytest.approx(5e-9)
+    with pytest.raises(WaveError):
+        leakage.window_average(time, values, 1.5e-6, 2.5e-6)

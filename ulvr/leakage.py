@@ -16,9 +16,9 @@ ENTRY = 2 * stimulus.PERIOD   # from the RETAIN edge until VVDD has left VDDA
 
 
 def window_average(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2 or time[inside][0] > start + 0.01 * WINDOW:
-        raise WaveError(f"too few samples between {start:.4g} and {stop:.4g} s")
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise WaveError(f"the run does not cover {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     level = np.interp(grid, time, values)
     return float(np.trapezoid(level, grid) / (stop - start))

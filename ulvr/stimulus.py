@@ -105,7 +105,7 @@ def retention(hold=1e-6):
     return Schedule("retention", tuple(cycles), stop, hold_start)
 
 
-def leakage(hold=200e-6):
+def leakage(hold=400e-6):
     cycles = _start()
     _write_checkerboard(cycles)
     _enter(cycles)
