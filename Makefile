@@ -78,10 +78,13 @@ test: deps pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# A macro run holds about 3.1 GB, so the run count follows memory as well as cores.
+JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 3.6))))")
+
 signoff: netlist sequencer
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
+	    signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 clean:

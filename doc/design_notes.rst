@@ -171,3 +171,11 @@ With 200 ns steps in the hold, the trapezoidal rule made the VDDH and VDDA
 currents alternate in sign from one point to the next (about 79 uA at
 ss_cold), and their window averages gave 2.8 uA of periphery current where
 Gear integration gives 0.3 nA. The leakage bench uses Gear integration.
+
+5.4 Parallel macro runs ran out of memory
+-----------------------------------------
+
+A macro run holds about 3.1 GB in ngspice, almost all of it the SKY130 device
+instances, and eight of them at once on a 24 GB machine were killed by the
+kernel. The Makefile passes signoff a run count that fits both the cores and
+the memory (3.6 GB a run).

@@ -41,15 +41,20 @@ failing case, its severity, the fix and the covering test or run.
      - The switch driver turns the header off hard and on slowly, and RETON
        rises only once the header gate is within 0.2 V of VDDH.
      - retention bench feeds VRET through 10 ohm and 1 nF and prints
-       ``vret_peak_mv`` and ``vret_sink_peak_ua``. The run with a VRET source
-       that cannot sink is not made yet and stands in the pending list.
+       ``vret_peak_mv`` (422.2 mV at ff_hot on 0.42 V) and
+       ``vret_sink_peak_ua`` (218 uA at ff_hot). ``benches/switch_driver.sp``
+       prints the dead times. The run with a VRET source that cannot sink is
+       not made yet and stands in the pending list.
    * - R4
      - The feedback device cannot hold the PD1-PD2 node at fs, 70 C, so the
        hysteresis is lost in retention.
      - high
-     - FB widened to 1.0 um, PD2 lengthened to 0.30 um, AX to 0.25 um.
-     - ``benches/cell_vtc.sp`` and ``qsnm_ret`` (prints ``node_mv``) at every
-       corner.
+     - FB 1.0/0.35 lvt, PD1 0.84/0.30, PD2 0.84/0.50, AX 0.42/0.25. The node
+       holds at 373 to 380 mV on 0.38 V at every corner, so the fallback was
+       not taken. The bench finds no hysteresis at all (design note 1.2),
+       which stays open.
+     - ``benches/cell_vtc.sp`` (trip points and hysteresis at every corner)
+       and ``qsnm_ret``, which prints ``node_mv``.
    * - R5
      - An access sampled on the RET edge is destroyed by PARK.
      - high
@@ -60,8 +65,9 @@ failing case, its severity, the fix and the covering test or run.
      - ngspice's default gmin shunts the PD1-PD2 node at 0 C.
      - high
      - Every retention run sets gmin to 1e-15.
-     - ``qsnm_ret`` prints ``node_mv``; one run with gmin cut tenfold further
-       is recorded in the design notes.
+     - ``qsnm_ret`` prints ``node_mv``. A recorded run with gmin at 1e-16
+       moved retention QSNM from 96.833 to 96.885 mV at sf_cold and by less
+       than 0.01 mV at tt (schematic).
    * - R7
      - The sign-off run did not fit a two-core machine.
      - high
@@ -92,4 +98,5 @@ failing case, its severity, the fix and the covering test or run.
      - high
      - Open. A periphery header and wordline clamps are needed, and the
        200 nA must be divided over the whole macro.
-     - leakage bench prints ``vddh_na``. The item stands in the pending list.
+     - leakage bench prints ``vddh_na`` (3.4 uA at ff_hot, schematic). The
+       item stands in the pending list.

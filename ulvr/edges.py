@@ -3,12 +3,11 @@
 # ============================================================================
 
 import os
-import sys
 
 import numpy as np
 
 from ulvr import stimulus
-from ulvr.waves import WaveError, read_wrdata, vector
+from ulvr.waves import WaveError, read_wrdata, run_post, vector
 
 
 def crossing(time, values, level, edge, start, stop=None):
@@ -86,8 +85,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (WaveError, KeyError, ValueError) as error:
-        print(f"edges: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "edges")

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from ulvr import stimulus
-from ulvr.waves import WaveError, read_wrdata, value_at, vector
+from ulvr.waves import WaveError, read_wrdata, run_post, value_at, vector
 
 WINDOW = 1e-6           # averaging window
 SETTLED = 0.02          # successive windows agree within 2%
@@ -86,8 +86,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (WaveError, KeyError, ValueError) as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "leakage")

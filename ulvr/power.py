@@ -3,11 +3,10 @@
 # ============================================================================
 
 import os
-import sys
 
 from ulvr import stimulus
 from ulvr.leakage import window_average
-from ulvr.waves import WaveError, read_wrdata, vector
+from ulvr.waves import WaveError, read_wrdata, run_post, vector
 
 
 def supply_power(time, rails, start, stop):
@@ -42,8 +41,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (WaveError, KeyError, ValueError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "power")

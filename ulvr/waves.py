@@ -2,6 +2,8 @@
 # ulvr/waves.py   waveform files written by ngspice wrdata
 # ============================================================================
 
+import sys
+
 import numpy as np
 
 
@@ -56,3 +58,12 @@ def value_at(time, values, at):
     if at < time[0] or at > time[-1]:
         raise WaveError(f"time {at:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
     return float(np.interp(at, time, values))
+
+
+def run_post(main, name):
+    """Run a post script's main, turning a bad or missing waveform into exit 1."""
+    try:
+        sys.exit(main(sys.argv))
+    except (WaveError, KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

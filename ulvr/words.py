@@ -9,7 +9,7 @@ import numpy as np
 
 from ulvr import stimulus
 from ulvr.edges import crossing
-from ulvr.waves import WaveError, read_wrdata, value_at, vector
+from ulvr.waves import WaveError, read_wrdata, run_post, value_at, vector
 
 SAMPLE_AFTER = 15e-9    # Q is sampled this long after the read edge
 VALID = 0.1             # a bit is valid within 10% of its rail
@@ -97,8 +97,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (WaveError, KeyError, ValueError) as error:
-        print(f"words: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "words")

@@ -29,33 +29,46 @@ into and out of retention.
 
 ## 1 Results
 
-The table below gives each row of the specification with the figure measured
-so far. Every figure is from the schematic (leaf cells netlisted from xschem,
-the levels above from hand-written SPICE, the sequencer and control as the
-kit's standard-cell transistors). No layout is drawn yet, so no figure is from
-an extracted netlist. The run that made each figure is named in the last
-column.
+The tables below give the figures of the last whole sign-off run
+(`make test`, which runs `signoff run -j 6 signoff/ulvr16x16.toml`). Every
+figure is from the schematic: leaf cells netlisted from xschem, the levels
+above from hand-written SPICE, the sequencer and timing control as the kit's
+standard-cell transistors. No layout is drawn yet, so no figure is from an
+extracted netlist, although several rows of the specification ask for one.
 
-| row | limit | tt | worst corner | run |
-|---|---|---|---|---|
-| function_typical, bit errors | 0 | 0 | | `signoff sim ... retention --corner tt` |
-| checkerboard_retention, bit errors | 0 | 0 | 0 (ss_cold) | `signoff sim ... retention` |
-| first_read_after_wake | 100 ns | 61.5 ns | 62.9 ns (ss_cold) | `signoff sim ... retention` |
-| read_access | 5 ns | 2.05 ns (70 C) | | `signoff sim ... access --corner tt` |
-| read_qsnm at 1.62 V | 120 mV min | 221.8 mV | 162.9 mV (sf_cold) | `signoff sim ... qsnm_read` |
-| read_mismatch, 30 samples | 0 errors | 0 | | `signoff sim ... sense --corner tt` |
-| retention_qsnm on 0.38 V | 80 mV min | 146.7 mV | 96.8 mV (sf_cold) | `signoff sim ... qsnm_ret` |
-| retention_qsnm_mismatch, 50 samples | 40 mV min | 128.9 mV | 59.3 mV (sf_cold) | `signoff sim ... qsnm_ret` |
-| retention_qsnm_300mv (stretch) | 40 mV min | 107.7 mV | | `signoff sim ... qsnm_ret` |
-| retention_leakage | 200 nA | | 3.22 nA (ff_hot) | `signoff sim ... leakage` |
-| active_power | 0.8 mW | 0.229 mW | | `signoff sim ... active --corner tt` |
-| model_leakage_agreement | 20 % | not built | | |
-| sequencer rows | | not built | | |
+The first table gives each row at every corner.
 
-The periphery stays on VDDH in retention and is outside the retention leakage
-row. The leakage bench prints its current beside the row (`vddh_na`, 4.1 uA at
-ff_hot), which is far above the 200 nA that the specification sets for the
-whole macro. Section 4 lists this with the other open items.
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| checkerboard_retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| first_read_after_wake (ns) | 100 max | 61.5 | 62.9 | 61.1 | 62.2 | 62.2 |
+| read_access at 0 C (ns) | 5 max | 2.02 | 3.05 | 1.46 | 2.67 | 2.47 |
+| read_access at 70 C (ns) | 5 max | 2.05 | 3.03 | 1.54 | 2.51 | 2.54 |
+| read_qsnm at 1.62 V (mV) | 120 min | 221.8 | 255.8 | 180.6 | 162.9 | 269.5 |
+| retention_qsnm on 0.38 V (mV) | 80 min | 146.7 | 145.6 | 133.0 | 96.8 | 98.2 |
+| retention_leakage (nA) | 200 max | 0.058 | 0.045 | 3.22 | 0.003 | 6.57 |
+| VDDH current in retention, outside the row (nA) | | 37 | 0.3 | 3409 | 0.4 | 983 |
+| VVDD minus VRET before wake (mV) | 10 max | 0.024 | 0.059 | 0.002 | 0.049 | 0.005 |
+| largest parked bitline (mV) | 10 max | 0.001 | 0.000 | 0.091 | 0.000 | 0.046 |
+| VRET peak during entry (mV) | | 401.7 | 381.2 | 422.2 | 381.4 | 381.3 |
+| peak current into VRET during entry (uA) | | 175 | 123 | 218 | 136 | 126 |
+
+The second table gives the rows that are judged at the typical corner only.
+
+| row | limit | figure |
+|---|---|---|
+| function_typical, bit errors | 0 | 0 |
+| read_mismatch, 30 samples, read errors | 0 | 0 in every sample |
+| retention_qsnm_mismatch, 50 samples on 0.38 V | 40 mV min | 128.9 mV least |
+| retention_qsnm_300mv (stretch) | 40 mV min | 107.7 mV |
+| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.229 mW (4.59 pJ a cycle) |
+| model_leakage_agreement | 20 % max | not built |
+| sequencer bench, reset, route and slack rows | | not built |
+
+The retention leakage row covers the array and both switches. The periphery
+stays on VDDH in retention in this cut, and its current (3.4 uA at ff_hot) is
+far above the 200 nA that the specification sets for the whole macro. Section 4
+lists this with the other open items.
 
 ## 2 Building and testing
 
@@ -91,16 +104,18 @@ periphery leakage in retention.
 ## 5 CPU time
 
 Each bench was timed once on one core at the corner named, with the CPU time
-of one run (ngspice and post script).
+of one run (ngspice and post script). A macro run holds about 3.1 GB, so
+`make signoff` runs at most one macro bench for every 3.6 GB of memory.
 
 | bench | runs in a sign-off | CPU time of one run |
 |---|---|---|
 | retention | 5 | 6.4 min (tt), 7.0 min (ss_cold) |
-| leakage | 5 | 4.2 min (ff_hot) |
+| leakage | 5 | 5.5 min (tt, sf_cold) |
 | access | 10 | 2.8 min (tt) |
 | active | 1 | 3.6 min (tt) |
 | sense | 30 | 11 s (tt) |
 | qsnm_ret | 56 | 1 s |
 | qsnm_read | 5 | 1 s |
 
-Wall time of the last CI run: not recorded yet.
+The whole sign-off run took 99 CPU minutes and 17 minutes of wall time on
+eight cores. Wall time of the last CI run: not recorded yet.
