@@ -240,7 +240,7 @@ def test_waveform_file_round_trip(tmp_path):
 
 
 def test_garbled_waveform_fails():
-    with pytest.raises(qsnm.QsnmError, match="line 4"):
+    with pytest.raises(qsnm.QsnmError, match="garbled.dat:4"):
         qsnm.read_wrdata(CASES / "qsnm_garbled.dat")
 
 
@@ -266,7 +266,7 @@ def test_damaged_waveform_fails(tmp_path, damage):
 
 
 def test_missing_waveform_fails(tmp_path):
-    with pytest.raises(qsnm.QsnmError, match="no waveform"):
+    with pytest.raises(qsnm.QsnmError, match="cannot read"):
         qsnm.read_wrdata(tmp_path / "absent.dat")
 
 

@@ -80,6 +80,7 @@ def main(argv):
     print(f"vdda_na = {abs(final['vdda']) * 1e9:.3f}")
     print(f"vret_na = {abs(final['vret']) * 1e9:.3f}")
     print(f"vddh_na = {abs(periphery) * 1e9:.3f}")
+    print(f"macro_na = {(final['sum'] + abs(periphery)) * 1e9:.3f}")
     print(f"bitline_park_mv = {parked * 1e3:.3f}")
     print(f"vvdd_offset_mv = {abs(vvdd - vret) * 1e3:.3f}")
     return 0

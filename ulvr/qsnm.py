@@ -3,13 +3,14 @@
 # ============================================================================
 
 import argparse
-import math
 import os
 import re
 import resource
 import subprocess
 import sys
 from dataclasses import dataclass, replace
+
+from ulvr import waves
 
 CELL = "ulvr_cell"
 OPEN_CELL = "ulvr_cell_qsnm"
@@ -274,46 +275,19 @@ def write_deck(mode, header, cell_file, instance, vdd, vret, gmin, ramp):
 
 def read_wrdata(path, columns=COLUMNS):
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise QsnmError(f"no waveform file: {error}") from error
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise QsnmError(f"{path}: too few rows")
-    names = [name.lower() for name in rows[0]]
-    if names != list(columns):
-        raise QsnmError(f"{path}: expected columns {list(columns)}, found {names}")
-    keys = list(columns.values())
-    table = {key: [] for key in keys}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(keys):
-            raise QsnmError(f"{path} line {number}: {len(row)} fields")
-        try:
-            values = [float(field) for field in row]
-        except ValueError as error:
-            raise QsnmError(f"{path} line {number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise QsnmError(f"{path} line {number}: not a finite number")
-        for key, value in zip(keys, values):
-            table[key].append(value)
-    time = table["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise QsnmError(f"{path}: time runs backwards")
-    return table
+        vectors = waves.read_wrdata(path)
+    except waves.WaveError as error:
+        raise QsnmError(str(error)) from error
+    if list(vectors) != list(columns):
+        raise QsnmError(f"{path}: expected columns {list(columns)}, found {list(vectors)}")
+    return {key: list(vectors[name]) for name, key in columns.items()}
 
 
 def value_at(time, values, when):
-    if not time[0] <= when <= time[-1]:
-        raise QsnmError(f"time {when:g} outside the waveform")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            if span <= 0:
-                return values[index]
-            share = (when - time[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    try:
+        return waves.value_at(time, values, when)
+    except waves.WaveError as error:
+        raise QsnmError(str(error)) from error
 
 
 def flip_noise(table, phase, supply):
