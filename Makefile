@@ -12,7 +12,7 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist sequencer main sim test pytest signoff clean
+.PHONY: all deps netlist sequencer main nosink sim test pytest signoff clean
 
 all: deps netlist sequencer main
 
@@ -64,6 +64,10 @@ build/spice/ulvr_sequencer.spice: build/synth/ulvr_sequencer.json scripts/gate_s
 # main job: the retention bench at the typical corner
 main: deps netlist sequencer
 	signoff sim $(CONFIG) retention --corner tt
+
+# retention with a VRET source that cannot sink, at the corner that dumps most charge
+nosink: deps netlist sequencer
+	signoff sim $(CONFIG) retention_nosink --corner ff_hot
 
 # one bench at one corner: make sim BENCH=qsnm_ret CORNER=fs_hot
 sim: netlist sequencer

@@ -2,6 +2,7 @@
 
 .include benches/macro_levels.inc
 .include benches/macro_harness.inc
+.include benches/vret_feed.inc
 .include benches/access_stimulus.inc
 
 .tran 0.02n {tstop} 0 0.1n

@@ -2,6 +2,7 @@
 
 .include benches/macro_levels.inc
 .include benches/macro_harness.inc
+.include benches/vret_feed.inc
 .include benches/leakage_stimulus.inc
 
 * Gear integration, because trapezoidal steps of 200 ns ring on the supply

@@ -9,11 +9,7 @@
 vddh vddh 0 {vdd}
 vdda vdda 0 {vdd}
 
-* The retention rail is fed through 10 ohm with 1 nF of decoupling, so that the
-* charge that VVDD dumps into it at entry shows as a bump.
-vret vret_src 0 {vret}
-rret vret_src vret 10
-cret vret 0 1n
+* The retention rail feed is in vret_feed.inc, or in the deck where it differs.
 
 xdut clk en we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

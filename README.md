@@ -86,7 +86,9 @@ make test     # the pytest tests, then signoff run on every configuration in sig
 
 Both install the Python packages of `requirements.txt` first. `.ci/run`
 installs the system packages that it needs and calls `make test`.
-`make sim BENCH=qsnm_ret CORNER=fs_hot` runs one bench at one corner.
+`make sim BENCH=qsnm_ret CORNER=fs_hot` runs one bench at one corner, and
+`make nosink` runs the retention bench at ff_hot with a VRET source that
+cannot sink current (outside CI, 0 bit errors in its last run).
 
 ## 3 Sign-off
 
@@ -101,7 +103,7 @@ is listed in `signoff/pending` with its reason.
 Every row that is not met yet, and every part not built yet, stands in
 `signoff/pending` with its reason. In short: the layout of the cell and core
 and their extracted rows, the leakage model, the sequencer's own bench and
-flow, the planted faults, the run with a VRET source that cannot sink, and the
+flow, the planted faults, the missing hysteresis, the pull-up device, and the
 periphery leakage in retention.
 
 ## 5 CPU time
@@ -122,4 +124,4 @@ of one run (ngspice and post script). A macro run holds about 3.1 GB, so
 
 The whole sign-off run took 99 CPU minutes and 17 minutes of wall time on
 eight cores. The last CI run (`.ci/run` in a fresh clone, eight cores) took
-1027 s of wall time.
+1069 s of wall time.
