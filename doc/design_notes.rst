@@ -179,3 +179,15 @@ A macro run holds about 3.1 GB in ngspice, almost all of it the SKY130 device
 instances, and eight of them at once on a 24 GB machine were killed by the
 kernel. The Makefile passes signoff a run count that fits both the cores and
 the memory (3.6 GB a run).
+
+5.5 Periphery leakage follows the power-up state of the output latches
+----------------------------------------------------------------------
+
+The leakage bench writes the checkerboard but never reads, so the SR latches
+of the sense amplifiers keep whatever state the initial transient gave them.
+Two sign-off runs whose netlists differed only in the order of the VRET feed
+elements gave 3409 and 4098 nA of VDDH current at ff_hot, each steady over the
+whole 400 us hold, while the array and switch figure stayed at 3.223 nA. The
+row macro_retention_leakage is pending, and this spread is recorded with it.
+No fix is made yet. The bench should set the output latches by a read before
+entry.

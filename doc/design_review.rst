@@ -101,6 +101,6 @@ failing case, its severity, the fix and the covering test or run.
      - high
      - Open. A periphery header and wordline clamps are needed, and the
        200 nA must be divided over the whole macro.
-     - leakage bench prints ``vddh_na`` (3.4 uA at ff_hot, schematic) and
+     - leakage bench prints ``vddh_na`` (3.4 to 4.1 uA at ff_hot, schematic) and
        ``macro_na``, held to 200 nA by the project's row
        ``macro_retention_leakage``, which stands in the pending list.

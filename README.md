@@ -47,8 +47,8 @@ The first table gives each row at every corner.
 | read_qsnm at 1.62 V (mV) | 120 min | 221.8 | 255.8 | 180.6 | 162.9 | 269.5 |
 | retention_qsnm on 0.38 V (mV) | 80 min | 146.7 | 145.6 | 133.0 | 96.8 | 98.2 |
 | retention_leakage (nA) | 200 max | 0.058 | 0.045 | 3.22 | 0.003 | 6.57 |
-| VDDH current in retention, outside the row (nA) | | 37 | 0.3 | 3409 | 0.4 | 983 |
-| macro_retention_leakage, all three rails (nA) | 200 max | 37 | 0.3 | 3412 | 0.4 | 989 |
+| VDDH current in retention, outside the row (nA) | | 37 | 0.3 | 4098 | 0.4 | 983 |
+| macro_retention_leakage, all three rails (nA) | 200 max | 37 | 0.3 | 4101 | 0.4 | 989 |
 | VVDD minus VRET before wake (mV) | 10 max | 0.024 | 0.059 | 0.002 | 0.049 | 0.005 |
 | largest parked bitline (mV) | 10 max | 0.001 | 0.000 | 0.091 | 0.000 | 0.046 |
 | VRET peak during entry (mV) | | 401.7 | 381.2 | 422.2 | 381.4 | 381.3 |
@@ -67,8 +67,9 @@ The second table gives the rows that are judged at the typical corner only.
 | sequencer bench, reset, route and slack rows | | not built |
 
 The retention leakage row covers the array and both switches. The periphery
-stays on VDDH in retention in this cut, and its current (3.4 uA at ff_hot) is
-far above the 200 nA that the specification sets for the whole macro. The
+stays on VDDH in retention in this cut, and its current (3.4 to 4.1 uA at
+ff_hot, depending on the power-up state of the output latches, which the
+leakage bench never reads) is far above the 200 nA that the specification sets for the whole macro. The
 project's own row macro_retention_leakage holds the sum of all three rails to
 that figure, and it stands in the pending list with the other open items of
 section 4.
@@ -124,4 +125,4 @@ of one run (ngspice and post script). A macro run holds about 3.1 GB, so
 
 The whole sign-off run took 99 CPU minutes and 17 minutes of wall time on
 eight cores. The last CI run (`.ci/run` in a fresh clone, eight cores) took
-1069 s of wall time.
+1309 s of wall time.
