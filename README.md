@@ -125,4 +125,4 @@ of one run (ngspice and post script). A macro run holds about 3.1 GB, so
 
 The whole sign-off run took 99 CPU minutes and 17 minutes of wall time on
 eight cores. The last CI run (`.ci/run` in a fresh clone, eight cores) took
-1309 s of wall time.
+1060 s of wall time.
