@@ -3,8 +3,13 @@ ULVR16X16 design notes
 ===========================
 
 Each note records a design failure met while the macro was built, with its
-cause and its fix. Figures are from schematic runs unless a note says
-otherwise.
+cause and its fix. Every figure is from the schematic; nothing is extracted
+yet. Figures in sections 1 to 4 come from the block benches named in each note
+(``cell_vtc``, ``qsnm_ret``, ``qsnm_read``, ``switch_driver``, ``sense``,
+``control`` and the ``periphery_*`` decks) run with ``signoff sim``. A
+single-device current quoted in section 1 comes from a scratch DC sweep that is
+not kept in the project. Figures in section 5 come from the macro benches
+(``retention``, ``leakage``) at the corners named.
 
 1 Cell
 ======
