@@ -12,7 +12,7 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist sequencer main nosink sim test pytest signoff clean
+.PHONY: all deps netlist sequencer main nosink clockrun sim test pytest signoff clean
 
 all: deps netlist sequencer main
 
@@ -68,6 +68,10 @@ main: deps netlist sequencer
 # retention with a VRET source that cannot sink, at the corner that dumps most charge
 nosink: deps netlist sequencer
 	signoff sim $(CONFIG) retention_nosink --corner ff_hot
+
+# retention current with CLK left running, at the leakage corner
+clockrun: deps netlist sequencer
+	signoff sim $(CONFIG) leakage_clocked --corner ff_hot
 
 # one bench at one corner: make sim BENCH=qsnm_ret CORNER=fs_hot
 sim: netlist sequencer

@@ -9,6 +9,9 @@
 vddh vddh 0 {vdd}
 vdda vdda 0 {vdd}
 
+* The next stage has a supply of its own, so its leakage stays out of VDDH.
+vload vload 0 {vdd}
+
 * The retention rail feed is in vret_feed.inc, or in the deck where it differs.
 
 xdut clk en we a0 a1 a2 a3
@@ -17,20 +20,20 @@ xdut clk en we a0 a1 a2 a3
 + ret rstn rdy vddh vdda vret 0 ulvr16x16
 
 * next stage on every output
-xload0  q0  0 0 vddh vddh qload0  sky130_fd_sc_hd__inv_4
-xload1  q1  0 0 vddh vddh qload1  sky130_fd_sc_hd__inv_4
-xload2  q2  0 0 vddh vddh qload2  sky130_fd_sc_hd__inv_4
-xload3  q3  0 0 vddh vddh qload3  sky130_fd_sc_hd__inv_4
-xload4  q4  0 0 vddh vddh qload4  sky130_fd_sc_hd__inv_4
-xload5  q5  0 0 vddh vddh qload5  sky130_fd_sc_hd__inv_4
-xload6  q6  0 0 vddh vddh qload6  sky130_fd_sc_hd__inv_4
-xload7  q7  0 0 vddh vddh qload7  sky130_fd_sc_hd__inv_4
-xload8  q8  0 0 vddh vddh qload8  sky130_fd_sc_hd__inv_4
-xload9  q9  0 0 vddh vddh qload9  sky130_fd_sc_hd__inv_4
-xload10 q10 0 0 vddh vddh qload10 sky130_fd_sc_hd__inv_4
-xload11 q11 0 0 vddh vddh qload11 sky130_fd_sc_hd__inv_4
-xload12 q12 0 0 vddh vddh qload12 sky130_fd_sc_hd__inv_4
-xload13 q13 0 0 vddh vddh qload13 sky130_fd_sc_hd__inv_4
-xload14 q14 0 0 vddh vddh qload14 sky130_fd_sc_hd__inv_4
-xload15 q15 0 0 vddh vddh qload15 sky130_fd_sc_hd__inv_4
-xloadrdy rdy 0 0 vddh vddh rdyload sky130_fd_sc_hd__inv_4
+xload0  q0  0 0 vload vload qload0  sky130_fd_sc_hd__inv_4
+xload1  q1  0 0 vload vload qload1  sky130_fd_sc_hd__inv_4
+xload2  q2  0 0 vload vload qload2  sky130_fd_sc_hd__inv_4
+xload3  q3  0 0 vload vload qload3  sky130_fd_sc_hd__inv_4
+xload4  q4  0 0 vload vload qload4  sky130_fd_sc_hd__inv_4
+xload5  q5  0 0 vload vload qload5  sky130_fd_sc_hd__inv_4
+xload6  q6  0 0 vload vload qload6  sky130_fd_sc_hd__inv_4
+xload7  q7  0 0 vload vload qload7  sky130_fd_sc_hd__inv_4
+xload8  q8  0 0 vload vload qload8  sky130_fd_sc_hd__inv_4
+xload9  q9  0 0 vload vload qload9  sky130_fd_sc_hd__inv_4
+xload10 q10 0 0 vload vload qload10 sky130_fd_sc_hd__inv_4
+xload11 q11 0 0 vload vload qload11 sky130_fd_sc_hd__inv_4
+xload12 q12 0 0 vload vload qload12 sky130_fd_sc_hd__inv_4
+xload13 q13 0 0 vload vload qload13 sky130_fd_sc_hd__inv_4
+xload14 q14 0 0 vload vload qload14 sky130_fd_sc_hd__inv_4
+xload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_4
+xloadrdy rdy 0 0 vload vload rdyload sky130_fd_sc_hd__inv_4

@@ -9,39 +9,43 @@
 + PREB WLEN WREN SAE VDD VSS
 
 * ----------------------------------------------------------------------------
-* Clock buffers
+* Gated clock buffers
 * ----------------------------------------------------------------------------
 * The access registers and enables get a lightly loaded buffer of their own,
-* so that WLEN leaves as early as the address registers allow.
+* so that WLEN leaves as early as the address registers allow. Both clocks
+* stop from PARK to WAKE, so a clock left running in retention reaches only
+* the sequencer.
 
-xclkreg    CLK                                    VSS VSS VDD VDD  clk_reg       sky130_fd_sc_hd__clkbuf_4
-xclkctl    CLK                                    VSS VSS VDD VDD  clk_ctl       sky130_fd_sc_hd__clkbuf_2
+xclkreg    CLK park_b                             VSS VSS VDD VDD  clk_reg       sky130_fd_sc_hd__dlclkp_4
+xclkctl    CLK park_b                             VSS VSS VDD VDD  clk_ctl       sky130_fd_sc_hd__dlclkp_2
 
 * ----------------------------------------------------------------------------
 * Address and data registers
 * ----------------------------------------------------------------------------
+* Cleared from PARK to WAKE, so the decoder and write drivers retain in one
+* state whatever the pins do.
 
-xareg0     clk_reg A0                             VSS VSS VDD VDD  AR0           sky130_fd_sc_hd__dfxtp_2
-xareg1     clk_reg A1                             VSS VSS VDD VDD  AR1           sky130_fd_sc_hd__dfxtp_2
-xareg2     clk_reg A2                             VSS VSS VDD VDD  AR2           sky130_fd_sc_hd__dfxtp_2
-xareg3     clk_reg A3                             VSS VSS VDD VDD  AR3           sky130_fd_sc_hd__dfxtp_2
+xareg0     clk_reg A0 park_b                      VSS VSS VDD VDD  AR0           sky130_fd_sc_hd__dfrtp_2
+xareg1     clk_reg A1 park_b                      VSS VSS VDD VDD  AR1           sky130_fd_sc_hd__dfrtp_2
+xareg2     clk_reg A2 park_b                      VSS VSS VDD VDD  AR2           sky130_fd_sc_hd__dfrtp_2
+xareg3     clk_reg A3 park_b                      VSS VSS VDD VDD  AR3           sky130_fd_sc_hd__dfrtp_2
 
-xdreg0     clk_reg D0                             VSS VSS VDD VDD  DR0           sky130_fd_sc_hd__dfxtp_1
-xdreg1     clk_reg D1                             VSS VSS VDD VDD  DR1           sky130_fd_sc_hd__dfxtp_1
-xdreg2     clk_reg D2                             VSS VSS VDD VDD  DR2           sky130_fd_sc_hd__dfxtp_1
-xdreg3     clk_reg D3                             VSS VSS VDD VDD  DR3           sky130_fd_sc_hd__dfxtp_1
-xdreg4     clk_reg D4                             VSS VSS VDD VDD  DR4           sky130_fd_sc_hd__dfxtp_1
-xdreg5     clk_reg D5                             VSS VSS VDD VDD  DR5           sky130_fd_sc_hd__dfxtp_1
-xdreg6     clk_reg D6                             VSS VSS VDD VDD  DR6           sky130_fd_sc_hd__dfxtp_1
-xdreg7     clk_reg D7                             VSS VSS VDD VDD  DR7           sky130_fd_sc_hd__dfxtp_1
-xdreg8     clk_reg D8                             VSS VSS VDD VDD  DR8           sky130_fd_sc_hd__dfxtp_1
-xdreg9     clk_reg D9                             VSS VSS VDD VDD  DR9           sky130_fd_sc_hd__dfxtp_1
-xdreg10    clk_reg D10                            VSS VSS VDD VDD  DR10          sky130_fd_sc_hd__dfxtp_1
-xdreg11    clk_reg D11                            VSS VSS VDD VDD  DR11          sky130_fd_sc_hd__dfxtp_1
-xdreg12    clk_reg D12                            VSS VSS VDD VDD  DR12          sky130_fd_sc_hd__dfxtp_1
-xdreg13    clk_reg D13                            VSS VSS VDD VDD  DR13          sky130_fd_sc_hd__dfxtp_1
-xdreg14    clk_reg D14                            VSS VSS VDD VDD  DR14          sky130_fd_sc_hd__dfxtp_1
-xdreg15    clk_reg D15                            VSS VSS VDD VDD  DR15          sky130_fd_sc_hd__dfxtp_1
+xdreg0     clk_reg D0 park_b                      VSS VSS VDD VDD  DR0           sky130_fd_sc_hd__dfrtp_1
+xdreg1     clk_reg D1 park_b                      VSS VSS VDD VDD  DR1           sky130_fd_sc_hd__dfrtp_1
+xdreg2     clk_reg D2 park_b                      VSS VSS VDD VDD  DR2           sky130_fd_sc_hd__dfrtp_1
+xdreg3     clk_reg D3 park_b                      VSS VSS VDD VDD  DR3           sky130_fd_sc_hd__dfrtp_1
+xdreg4     clk_reg D4 park_b                      VSS VSS VDD VDD  DR4           sky130_fd_sc_hd__dfrtp_1
+xdreg5     clk_reg D5 park_b                      VSS VSS VDD VDD  DR5           sky130_fd_sc_hd__dfrtp_1
+xdreg6     clk_reg D6 park_b                      VSS VSS VDD VDD  DR6           sky130_fd_sc_hd__dfrtp_1
+xdreg7     clk_reg D7 park_b                      VSS VSS VDD VDD  DR7           sky130_fd_sc_hd__dfrtp_1
+xdreg8     clk_reg D8 park_b                      VSS VSS VDD VDD  DR8           sky130_fd_sc_hd__dfrtp_1
+xdreg9     clk_reg D9 park_b                      VSS VSS VDD VDD  DR9           sky130_fd_sc_hd__dfrtp_1
+xdreg10    clk_reg D10 park_b                     VSS VSS VDD VDD  DR10          sky130_fd_sc_hd__dfrtp_1
+xdreg11    clk_reg D11 park_b                     VSS VSS VDD VDD  DR11          sky130_fd_sc_hd__dfrtp_1
+xdreg12    clk_reg D12 park_b                     VSS VSS VDD VDD  DR12          sky130_fd_sc_hd__dfrtp_1
+xdreg13    clk_reg D13 park_b                     VSS VSS VDD VDD  DR13          sky130_fd_sc_hd__dfrtp_1
+xdreg14    clk_reg D14 park_b                     VSS VSS VDD VDD  DR14          sky130_fd_sc_hd__dfrtp_1
+xdreg15    clk_reg D15 park_b                     VSS VSS VDD VDD  DR15          sky130_fd_sc_hd__dfrtp_1
 
 * ----------------------------------------------------------------------------
 * Access registers
@@ -67,7 +71,7 @@ xclkdly2   clk_d1                                 VSS VSS VDD VDD  clk_d2       
 * WLEN and WREN wait for PREB, so the precharge is off before the decoder
 * sees the enable.
 
-xparkinv   PARK                                   VSS VSS VDD VDD  park_b        sky130_fd_sc_hd__inv_1
+xparkinv   PARK                                   VSS VSS VDD VDD  park_b        sky130_fd_sc_hd__inv_2
 xpreb      access clk_ctl PARK wlen_late          VSS VSS VDD VDD  PREB          sky130_fd_sc_hd__a211o_4
 
 xwlennand  access clk_ctl PREB park_b             VSS VSS VDD VDD  wlen_b        sky130_fd_sc_hd__nand4_1

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ulvr import stimulus
+from ulvr import stimulus, words
 from ulvr.waves import WaveError, read_wrdata, run_post, value_at, vector
 
 WINDOW = 1e-6           # averaging window
@@ -49,11 +49,31 @@ def steady_state(time, rails, start):
     return averages, None
 
 
+def read_errors(waves, plan, vdd):
+    """Bit errors of the reads before entry, against the preset cells."""
+    time = vector(waves, "time")
+    outputs = [vector(waves, f"v(q{bit})") for bit in range(stimulus.BITS)]
+    times = stimulus.edge_times(plan.cycles)
+    reads = stimulus.expected_reads(plan.cycles, plan.preset)
+    if not reads:
+        raise WaveError(f"the {plan.name} schedule has no read")
+    return sum(words.word_errors(time, outputs, word, times[index] + words.SAMPLE_AFTER, vdd)
+               for index, _, word in reads)
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    plan = stimulus.leakage()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    plan = stimulus.schedule(argv[1] if len(argv) > 1 else "leakage")
     waves = read_wrdata(os.path.join(folder, "leakage_i.txt"))
     time = vector(waves, "time")
+
+    # The output latches must hold a known word before the hold is judged.
+    errors = read_errors(waves, plan, vdd)
+    print(f"entry_read_errors = {errors}")
+    if errors:
+        print("leakage: the read before entry returned a wrong word", file=sys.stderr)
+        return 1
 
     hold = stimulus.edge_times(plan.cycles)[plan.hold_start] + ENTRY
     rails = {"vdda": vector(waves, "i(vdda)"), "vret": vector(waves, "i(vret)")}

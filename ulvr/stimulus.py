@@ -17,6 +17,7 @@ WORDS = 16
 BITS = 16
 RESET_EDGES = 2
 IDLE_EDGES = 3
+ARRAY = "xdut.xcore.xarray"     # instance path of the cell array in the benches
 
 
 @dataclass(frozen=True)
@@ -38,6 +39,7 @@ class Schedule:
     stop: float
     hold_start: int = -1        # index of the last edge before the clock stops
     window: tuple = ()          # (start, stop) of a measured stretch
+    preset: tuple = ()          # (address, word) pairs held by the cells at time zero
 
 
 def checkerboard(row):
@@ -54,9 +56,9 @@ def edge_times(cycles):
     return times
 
 
-def expected_reads(cycles):
+def expected_reads(cycles, preset=()):
     """(edge index, address, word) of every read, from an ideal memory."""
-    memory = {}
+    memory = dict(preset)
     reads = []
     for index, cycle in enumerate(cycles):
         if not (cycle.en and cycle.rstn):
@@ -78,15 +80,16 @@ def _start():
     return cycles
 
 
-def _write_checkerboard(cycles):
+def _write_checkerboard(cycles, request=True):
     # the last write shares its edge with the retention request
     for row in range(WORDS):
-        cycles.append(Cycle(en=1, we=1, addr=row, data=checkerboard(row), ret=int(row == WORDS - 1)))
+        last = request and row == WORDS - 1
+        cycles.append(Cycle(en=1, we=1, addr=row, data=checkerboard(row), ret=int(last)))
 
 
-def _enter(cycles):
+def _enter(cycles, pins=Cycle(ret=1)):
     # DRAIN, PARK, SLEEP, RETAIN
-    cycles += [Cycle(ret=1)] * 3
+    cycles += [pins] * 3
 
 
 def retention(hold=1e-6):
@@ -106,11 +109,25 @@ def retention(hold=1e-6):
 
 
 def leakage(hold=400e-6):
+    # The checkerboard is set by initial conditions, which saves 16 write
+    # cycles of the macro. A read of word 0 on the request edge checks it and
+    # sets the output latches. The pins then go to all ones, the opposite of
+    # that access, and stay there.
     cycles = _start()
-    _write_checkerboard(cycles)
-    _enter(cycles)
+    cycles.append(Cycle(en=1, addr=0, ret=1))
+    _enter(cycles, Cycle(en=1, we=1, addr=WORDS - 1, data=(1 << BITS) - 1, ret=1))
     stop = edge_times(cycles)[-1] + PERIOD + hold
-    return Schedule("leakage", tuple(cycles), stop, len(cycles) - 1)
+    preset = tuple((row, checkerboard(row)) for row in range(WORDS))
+    return Schedule("leakage", tuple(cycles), stop, len(cycles) - 1, preset=preset)
+
+
+def leakage_clocked(hold=5e-6):
+    # as leakage, with CLK running through the hold and the pins held
+    plan = leakage()
+    cycles = list(plan.cycles)
+    cycles += [cycles[-1]] * round(hold / PERIOD)
+    stop = edge_times(cycles)[-1] + PERIOD
+    return Schedule("leakage_clocked", tuple(cycles), stop, plan.hold_start, preset=plan.preset)
 
 
 def access():
@@ -139,7 +156,8 @@ def active():
     return Schedule("active", tuple(cycles), times[-1] + 2e-9, window=window)
 
 
-SCHEDULES = {"retention": retention, "leakage": leakage, "access": access, "active": active}
+SCHEDULES = {"retention": retention, "leakage": leakage, "leakage_clocked": leakage_clocked,
+             "access": access, "active": active}
 
 
 def schedule(name):
@@ -201,6 +219,17 @@ def _signals(cycles):
     return signals
 
 
+def preset_lines(preset):
+    """.ic lines that store each preset word in its row (bit 1 is Q high)."""
+    lines = []
+    for row, word in preset:
+        for bit in range(BITS):
+            high, low = ("q", "qb") if (word >> bit) & 1 else ("qb", "q")
+            cell = f"{ARRAY}.xr{row}c{bit}"
+            lines.append(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+    return lines
+
+
 def include_text(plan):
     times = edge_times(plan.cycles)
     lines = [
@@ -215,6 +244,8 @@ def include_text(plan):
     for name, values in _signals(plan.cycles).items():
         lines += ["", f"vin_{name} {name}_src 0 pwl(", _pwl(input_points(values, times)) + ")",
                   f"rin_{name} {name}_src {name} {SOURCE_OHMS}"]
+    if plan.preset:
+        lines += ["", "* cells at time zero"] + preset_lines(plan.preset)
     return "\n".join(lines) + "\n"
 
 

@@ -10,18 +10,18 @@ C {ipin.sym} -500 -370 0 0 {name=p2 lab=B}
 C {opin.sym} -500 -340 0 0 {name=p3 lab=Y}
 C {iopin.sym} -500 -310 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -500 -280 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=MPB L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -400 0 0 {name=MPB L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -220 -400 0 0 {name=l2 lab=B}
 C {lab_pin.sym} -180 -370 0 1 {name=l3 lab=NM}
 C {lab_pin.sym} -180 -400 0 1 {name=l4 lab=VDD}
-T {series pair: B (static address) next to VDD} -160 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPA L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {series pair: B (static address) next to VDD; hvt: PH follows the cleared address} -160 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MPA L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l5 lab=NM}
 C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 220 -370 0 1 {name=l7 lab=Y}
 C {lab_pin.sym} 220 -400 0 1 {name=l8 lab=VDD}
-T {series pair: A (gated by WLEN) next to Y, it arrives last} 240 -360 0 0 0.15 0.15 {}
+T {series pair: A (gated by WLEN) next to Y, it arrives last; hvt: PL high in retention} 240 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MNA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=Y}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=A}

@@ -46,13 +46,13 @@ C {lab_pin.sym} -180 -230 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -220 -200 0 0 {name=l22 lab=RN}
 C {lab_pin.sym} -180 -170 0 1 {name=l23 lab=SN}
 C {lab_pin.sym} -180 -200 0 1 {name=l24 lab=VDD}
-T {latch p: equal to the latch n} -160 -160 0 0 0.15 0.15 {}
+T {latch p: equal to the latch n; regular: both ends at VDD in retention} -160 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPLR L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l26 lab=SN}
 C {lab_pin.sym} 220 -170 0 1 {name=l27 lab=RN}
 C {lab_pin.sym} 220 -200 0 1 {name=l28 lab=VDD}
-T {latch p: equal to the latch n} 240 -160 0 0 0.15 0.15 {}
+T {latch p: equal to the latch n; regular: both ends at VDD in retention} 240 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPSL L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=SAE}
@@ -77,18 +77,18 @@ C {lab_pin.sym} -220 0 0 0 {name=l42 lab=SAE}
 C {lab_pin.sym} -180 30 0 1 {name=l43 lab=XR}
 C {lab_pin.sym} -180 0 0 1 {name=l44 lab=VDD}
 T {reset of the inner node, clears memory} -160 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPS1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MPS1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l46 lab=SN}
 C {lab_pin.sym} 220 30 0 1 {name=l47 lab=QL}
 C {lab_pin.sym} 220 0 0 1 {name=l48 lab=VDD}
-T {SR NAND: SN low sets QL} 240 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPS2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {SR NAND: SN low sets QL; hvt: off side follows the stored Q} 240 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MPS2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l50 lab=QLB}
 C {lab_pin.sym} 620 30 0 1 {name=l51 lab=QL}
 C {lab_pin.sym} 620 0 0 1 {name=l52 lab=VDD}
-T {SR NAND feedback} 640 40 0 0 0.15 0.15 {}
+T {SR NAND feedback; hvt: off side follows the stored Q} 640 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNS1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l53 lab=NS}
 C {lab_pin.sym} 980 0 0 0 {name=l54 lab=SN}
@@ -101,18 +101,18 @@ C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=QLB}
 C {lab_pin.sym} 1420 30 0 1 {name=l59 lab=NS}
 C {lab_pin.sym} 1420 0 0 1 {name=l60 lab=VSS}
 T {SR NAND 2-stack: 2x unit width} 1440 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 200 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 200 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -180 170 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} -220 200 0 0 {name=l62 lab=RN}
 C {lab_pin.sym} -180 230 0 1 {name=l63 lab=QLB}
 C {lab_pin.sym} -180 200 0 1 {name=l64 lab=VDD}
-T {SR NAND: RN low sets QLB} -160 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPR2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {SR NAND: RN low sets QLB; hvt: off side follows the stored Q} -160 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 200 0 0 {name=MPR2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l66 lab=QL}
 C {lab_pin.sym} 220 230 0 1 {name=l67 lab=QLB}
 C {lab_pin.sym} 220 200 0 1 {name=l68 lab=VDD}
-T {SR NAND feedback} 240 240 0 0 0.15 0.15 {}
+T {SR NAND feedback; hvt: off side follows the stored Q} 240 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNR1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l69 lab=NR}
 C {lab_pin.sym} 580 200 0 0 {name=l70 lab=RN}
@@ -131,9 +131,9 @@ C {lab_pin.sym} 1380 200 0 0 {name=l78 lab=QLB}
 C {lab_pin.sym} 1420 230 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1420 200 0 1 {name=l80 lab=VSS}
 T {output buffer into 10 fF} 1440 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MPQ L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 400 0 0 {name=MPQ L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -180 370 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} -220 400 0 0 {name=l82 lab=QLB}
 C {lab_pin.sym} -180 430 0 1 {name=l83 lab=Q}
 C {lab_pin.sym} -180 400 0 1 {name=l84 lab=VDD}
-T {output buffer: 2x the n} -160 440 0 0 0.15 0.15 {}
+T {output buffer: 2x the n; hvt: off side follows the stored Q} -160 440 0 0 0.15 0.15 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 220 -430 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=D}
 C {lab_pin.sym} 220 -370 0 1 {name=l7 lab=DB}
 C {lab_pin.sym} 220 -400 0 1 {name=l8 lab=VDD}
-T {data inverter: 2x the n} 240 -360 0 0 0.15 0.15 {}
+T {data inverter: 2x the n; regular: data register cleared in retention} 240 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MNWI L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=WRENB}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=WREN}
@@ -59,12 +59,12 @@ C {lab_pin.sym} 980 -200 0 0 {name=l30 lab=WREN}
 C {lab_pin.sym} 1020 -170 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1020 -200 0 1 {name=l32 lab=VSS}
 T {BLB pull-down enable, next to VSS} 1040 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MPEN L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 0 0 0 {name=MPEN L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} -220 0 0 0 {name=l34 lab=WRENB}
 C {lab_pin.sym} -180 30 0 1 {name=l35 lab=PX}
 C {lab_pin.sym} -180 0 0 1 {name=l36 lab=VDD}
-T {feeds the restore pair only while WREN is high} -160 40 0 0 0.15 0.15 {}
+T {feeds the restore pair only while WREN is high; hvt: WRENB high in retention} -160 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPXL L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l37 lab=PX}
 C {lab_pin.sym} 180 0 0 0 {name=l38 lab=BLB}

@@ -1,0 +1,68 @@
+# ============================================================================
+# test_leakage_schedule.py   preset cells and the read before entry
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from ulvr import leakage, stimulus
+from ulvr.waves import WaveError
+
+VDD = 1.98
+
+
+def read_waves(plan, word, delay=4e-9):
+    """Q waveforms that return 'word' 'delay' after the first read edge."""
+    times = stimulus.edge_times(plan.cycles)
+    index = stimulus.expected_reads(plan.cycles, plan.preset)[0][0]
+    time = np.arange(0, times[-1] + 40e-9, 0.1e-9)
+    after = time >= times[index] + delay
+    waves = {"time": time}
+    for bit in range(stimulus.BITS):
+        waves[f"v(q{bit})"] = np.where(after, VDD * ((word >> bit) & 1), VDD * (1 - ((word >> bit) & 1)))
+    return waves
+
+
+def test_preset_sets_q_high_for_a_one():
+    lines = stimulus.preset_lines([(0, 0x0001), (3, 0x8000)])
+    assert len(lines) == 2 * stimulus.BITS
+    assert lines[0] == ".ic v(xdut.xcore.xarray.xr0c0.q)={vdd} v(xdut.xcore.xarray.xr0c0.qb)=0"
+    assert lines[1] == ".ic v(xdut.xcore.xarray.xr0c1.qb)={vdd} v(xdut.xcore.xarray.xr0c1.q)=0"
+    assert lines[-1] == ".ic v(xdut.xcore.xarray.xr3c15.q)={vdd} v(xdut.xcore.xarray.xr3c15.qb)=0"
+
+
+def test_preset_words_are_read_back():
+    plan = stimulus.leakage()
+    reads = stimulus.expected_reads(plan.cycles, plan.preset)
+    assert [(address, word) for _, address, word in reads] == [(0, stimulus.checkerboard(0))]
+    assert stimulus.expected_reads(plan.cycles) == []
+
+
+def test_read_is_on_the_request_edge_and_the_pins_then_go_to_all_ones():
+    plan = stimulus.leakage()
+    request = next(index for index, cycle in enumerate(plan.cycles) if cycle.ret)
+    assert plan.cycles[request].en and not plan.cycles[request].we
+    assert plan.cycles[request].addr == 0 and plan.cycles[request].data == 0
+    for cycle in plan.cycles[request + 1:]:
+        assert (cycle.en, cycle.we, cycle.addr, cycle.data) == (1, 1, 15, 0xFFFF)
+    assert plan.hold_start == len(plan.cycles) - 1
+
+
+def test_read_before_entry_counts_wrong_bits():
+    plan = stimulus.leakage()
+    assert leakage.read_errors(read_waves(plan, 0x5555), plan, VDD) == 0
+    assert leakage.read_errors(read_waves(plan, 0x5557), plan, VDD) == 1
+    assert leakage.read_errors(read_waves(plan, 0xAAAA), plan, VDD) == 16
+
+
+def test_read_too_late_is_an_error():
+    plan = stimulus.leakage()
+    assert leakage.read_errors(read_waves(plan, 0x5555, delay=20e-9), plan, VDD) == 16
+
+
+def test_missing_output_fails():
+    plan = stimulus.leakage()
+    waves = read_waves(plan, 0x5555)
+    del waves["v(q9)"]
+    with pytest.raises(WaveError):
+        leakage.read_errors(waves, plan, VDD)
