@@ -12,15 +12,15 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist sequencer main nosink clockrun sim test pytest signoff clean
+.PHONY: all deps netlist sequencer layout pictures main nosink clockrun sim test pytest signoff clean
 
-all: deps netlist sequencer main
+all: deps netlist sequencer layout main
 
 # ----------------------------------------------------------------------------
 # Tools and packages
 # ----------------------------------------------------------------------------
 
-TOOLS := ngspice xschem yosys iverilog signoff
+TOOLS := ngspice xschem yosys iverilog magic signoff
 
 deps: build/deps.stamp
 
@@ -58,23 +58,46 @@ build/spice/ulvr_sequencer.spice: build/synth/ulvr_sequencer.json scripts/gate_s
 	$(PYTHON) scripts/gate_spice.py $< -o $@
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout: build/layout/ulvr_cell.mag build/layout/ulvr_core.mag
+
+# Each script writes its .mag and a GDS copy beside it for the pictures.
+build/layout/ulvr_cell.mag: layout/ulvr_cell.tcl
+	$(MAGIC) $< </dev/null
+	@test -s $@ && test -s build/layout/ulvr_cell.gds
+
+build/layout/ulvr_core.mag: layout/ulvr_core.tcl build/layout/ulvr_cell.mag
+	$(MAGIC) $< </dev/null
+	@test -s $@ && test -s build/layout/ulvr_core.gds
+
+pictures: doc/ulvr_cell_layout.png doc/ulvr_core_layout.png
+
+doc/ulvr_%_layout.png: build/layout/ulvr_%.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ulvr_$*.gds $@
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
 # main job: the retention bench at the typical corner
-main: deps netlist sequencer
+main: deps netlist sequencer layout
 	signoff sim $(CONFIG) retention --corner tt
 
 # retention with a VRET source that cannot sink, at the corner that dumps most charge
-nosink: deps netlist sequencer
+nosink: deps netlist sequencer layout
 	signoff sim $(CONFIG) retention_nosink --corner ff_hot
 
 # retention current with CLK left running, at the leakage corner
-clockrun: deps netlist sequencer
+clockrun: deps netlist sequencer layout
 	signoff sim $(CONFIG) leakage_clocked --corner ff_hot
 
 # one bench at one corner: make sim BENCH=qsnm_ret CORNER=fs_hot
-sim: netlist sequencer
+sim: netlist sequencer layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -89,7 +112,7 @@ pytest: deps
 # A macro run holds about 3.1 GB, so the run count follows memory as well as cores.
 JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 3.6))))")
 
-signoff: netlist sequencer
+signoff: netlist sequencer layout
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run -j $(JOBS) $$config || exit 1; \

@@ -72,9 +72,48 @@ are now written with twelve digits.
 ----------------------------------------------------
 
 The first header-gate detector tripped about 0.6 V above ground, so RETON
-could rise while the header still conducted. It now trips 0.6 to 0.9 V below
-VDDH, and because HDRG is pulled up hard the gate is within 7 mV of VDDH when
-RETON starts to rise (``benches/switch_driver.sp``, every corner).
+could rise while the header still conducted. It now trips 0.73 to 0.95 V below
+VDDH (a scratch DC sweep of its two devices, not kept), and because HDRG is
+pulled up hard the gate is within 3.0 mV of VDDH when RETON starts to rise
+(``switch_driver`` bench, every corner, schematic).
+
+2.2 Regular pFETs in the switch driver leaked in retention
+----------------------------------------------------------
+
+In retention three regular pFETs of the switch driver were off with VDDH
+across them (sleep inverter, header-gate detector and RETONB inverter, 3.7 um
+in all). The driver drew 95.2 nA from VDDH at ff_hot and 27.9 nA at fs_hot
+(``switch_driver`` bench, schematic). These devices and the pFET of the wake
+detector of note 2.3 are now pfet_01v8_hvt, and the sleep and RETONB inverter
+pFETs are 1.26 um wide. The driver now draws 0.089 nA at ff_hot and 0.034 nA
+at fs_hot on the same bench.
+
+2.3 The charge on VRET at wake comes from the cells
+---------------------------------------------------
+
+The retention bench reads 1.217 pC into VRET at wake with a 90.7 uA peak at
+ff_hot, and 0.737 pC at sf_cold (``retention``, schematic). A scratch deck,
+not kept, fed the array's VRET pins apart from the switch and put 1.217 pC
+(ff_hot) and 0.734 pC (sf_cold) into the array and -0.002 pC into the
+retention switch. The charge belongs to the feedback devices, whose gates sit
+on VRET. As VVDD rises the channel under each conducting feedback gate
+inverts, about 4.8 fC a cell, and the same charge leaves VRET again at entry.
+The switches did not overlap, so the failing case of finding R17 was misread.
+The retention switch itself passes -1.3 to -2.0 fC at wake at every corner
+(``switch_driver``), which is RETON's falling edge coupling through its
+overlap capacitance.
+
+The interlock did depend on timing, however. The header pull-down started
+once RETONB passed an nFET threshold, while RETON was still high, and was safe
+only because HDRG falls over 4 to 8 ns. The pull-down is now gated by RETOFF
+from a detector on RETON that is skewed low (hvt 0.42/1.0 against nFET
+0.84/0.15). It trips at 0.50 to 0.65 V, while the switch with VRET on its
+source starts to pass 1.3 uA only at 0.99 to 1.10 V (scratch DC sweep). At
+wake RETON is below 0.8 mV when HDRG reaches 0.2 V below VDDA, and VVDD
+reaches 95% of VDDA 5.5 to 10.5 ns after SLEEP falls (``switch_driver``, every
+corner). The retention bench keeps printing the VRET charge at wake
+(``wake_vret_charge_pc``) with no row, and the switch's own charge is held
+within 0.1 pC by the row ``switch_wake_vret_charge``.
 
 3 Periphery
 ===========
@@ -95,14 +134,32 @@ way at ff_hot, and resolved them correctly at 5 to 20 ps. The sense-amplifier
 design bench runs at 5 ps, the column bench at 20 ps and the other periphery
 benches at 10 ps.
 
-3.3 Wordline drivers dominate the periphery leakage
----------------------------------------------------
+3.3 Regular pFETs in the periphery leaked 4 uA in retention
+----------------------------------------------------------
 
-In the park state at ff_hot the periphery draws about 3.5 uA from VDDH, of
-which 1.5 uA is the row decoder and wordline drivers, mostly the 16 output
-pFETs of 4.0 um. This is an open item, not a fixed one. A trial with the output
-pFET as pfet_01v8_hvt cut the row part to 228 nA and slowed the wordline rise at
-ss_cold from 170 to 237 ps (10 to 90%).
+In the park state at ff_hot the first cut drew 3.4 to 4.1 uA from VDDH, of
+which 1.5 uA was the row decoder and wordline drivers, mostly the 16 output
+pFETs of 4.0 um. A regular pfet_01v8 that is off with VDDH across it leaks
+about 19 nA per um there, and the precharge, write-driver feed, SR latch and
+output pFETs added the rest. The devices to change were chosen from the
+schematics. Every custom pFET whose gate is not held low in every retention
+state is now pfet_01v8_hvt: precharge and equalise, the twelve predecoder NAND
+pull-ups, both row NOR pull-ups, the wordline output pFET, the write-driver
+feed, and the four SR latch pFETs and output pFET of each sense amplifier.
+The pFETs that stay regular are on in retention (wordline first stage, address
+and data inverters behind the cleared registers, the write restore pair on
+parked bitlines, the sense reset devices) or have both ends at VDD (the
+StrongARM latch pFETs). The address and data registers are cleared from PARK
+to WAKE, and the register and control clocks pass through kit clock-gate cells
+(dlclkp) that close over the same span.
+
+The leakage bench then measured 104.2 nA on VDDH and 107.4 nA for the whole
+macro at ff_hot, against 3412 to 4098 nA before, and 0.30 nA at sf_cold
+(``signoff sim ... leakage``, schematic, before the switch driver change of
+note 2.2). Read access at ss_cold rose from 3.05 to 3.21 ns at 0 C and was
+3.13 ns at 70 C (``access``), active power at tt fell from 0.229 to 0.226 mW
+(``active``), and the retention bench at ss_cold still read 0 bit errors with
+the first read 62.9 ns after the wake request (``retention``).
 
 4 Timing control and sequencer
 ==============================
@@ -185,14 +242,78 @@ instances, and eight of them at once on a 24 GB machine were killed by the
 kernel. The Makefile passes signoff a run count that fits both the cores and
 the memory (3.6 GB a run).
 
-5.5 Periphery leakage follows the power-up state of the output latches
-----------------------------------------------------------------------
+5.5 Periphery leakage followed the power-up state of the output latches
+-----------------------------------------------------------------------
 
-The leakage bench writes the checkerboard but never reads, so the SR latches
-of the sense amplifiers keep whatever state the initial transient gave them.
-Two sign-off runs whose netlists differed only in the order of the VRET feed
-elements gave 3409 and 4098 nA of VDDH current at ff_hot, each steady over the
-whole 400 us hold, while the array and switch figure stayed at 3.223 nA. The
-row macro_retention_leakage is pending, and this spread is recorded with it.
-No fix is made yet. The bench should set the output latches by a read before
-entry.
+The first leakage bench wrote the checkerboard but never read, so the SR
+latches of the sense amplifiers kept whatever state the initial transient gave
+them. Two sign-off runs whose netlists differed only in the order of the VRET
+feed elements gave 3409 and 4098 nA of VDDH current at ff_hot. The bench now
+reads word 0 on the retention request edge, fails unless that read returns
+its word, and then holds every input pin at one, the opposite of that access,
+through the hold.
+
+5.6 Sixteen write cycles took half of the leakage run
+-----------------------------------------------------
+
+The leakage figure needs the cells in retention, not the writes that put the
+data there, and the retention bench already writes and reads the
+checkerboard. The leakage bench now sets the checkerboard by initial
+conditions on every storage node, reads one word to check it, and enters
+retention at the sixth clock edge. One run at ff_hot fell from 4.5 to 2.4 CPU
+minutes and one at sf_cold took 2.8 minutes. Initial conditions cannot shorten
+the settling of the PD1-PD2 nodes, which are at the cell supply until entry,
+so the 400 us hold stays. At sf_cold two successive 1 us averages first agree
+within 2% after 127 us.
+
+6 Layout
+========
+
+The cell is 7.00 by 2.46 um. Each half has its n chain (AX, PD1, PD2) and its
+p chain (PU, FB) with every gate horizontal, and the p chains share the
+central n-well on VVDD. Rows are flipped in turn and columns mirrored, so
+neighbours share bitline contacts, n-taps, the VSS row and the wells. The core
+places 16 by 16 cells inside a ring of floating dummy poly, with the header
+(eight 2.5/0.15 hvt fingers in an n-well on VDDA) and the retention switch
+along the top edge. Figures in this section come from ``signoff run`` on
+``signoff/ulvr_cell.toml`` and ``signoff/ulvr_core.toml`` and from
+``signoff sim`` on the models configuration, extracted unless stated.
+
+6.1 Mirror-image wires cross on the axis
+----------------------------------------
+
+The cross-coupling of the two halves cannot be drawn as mirror images in one
+layer, since the two wires would cross on the cell's axis. Q runs straight in
+li1 to the gate contact of the right inverter and QB passes below it on a
+lower li1 track. The devices and their surroundings stay mirror images, and
+only this wiring differs between the halves.
+
+6.2 Magic read the cell at twice its size
+-----------------------------------------
+
+The kit's magicrc sets ``snap lambda``, so box values were taken in 10 nm
+units instead of the 5 nm grid, and the first extraction found every device
+doubled (AX at 0.84/0.50). Both scripts now set ``units internal`` and
+``snap internal`` before drawing.
+
+6.3 Overlapping p-taps put PSDM on the next row's n-diffusion
+-------------------------------------------------------------
+
+Each cell's p-tap first reached into the flipped row above, and the core's
+DRC found 512 nsdm/psdm overlaps in KLayout's deck with Magic contact and
+spacing errors. Each cell now owns its tap up to its own edge and the two
+rows' taps abut, which with the butting tap length (0.29 um) and the tap
+contact spacing sets the height to 2.46 um. The n chains also moved 0.05 um
+in from the column edge, because the PSDM of mirrored columns stood 0.35 um
+apart against the 0.38 um rule.
+
+6.4 The core's cold-corner leakage has not settled in 4 us
+----------------------------------------------------------
+
+The core bench starts with the cells set by initial conditions and judges
+the last 1 us window. Two successive windows agree within 2% at ff_hot,
+fs_hot and tt, but not at sf_cold (2.8%) or ss_cold (28%, below 1 pA), where
+the currents are femtoamperes. The cold figures are therefore settling
+current above the steady state, and the row still holds there with a wide
+margin. The judged corner, ff_hot, reads 3.159 nA for the array and both
+switches (against 3.22 nA on the schematic macro bench).

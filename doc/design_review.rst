@@ -96,11 +96,41 @@ failing case, its severity, the fix and the covering test or run.
      - retention and leakage benches print ``vvdd_offset_mv``, held to
        10 mV by the project's row ``vvdd_at_vret``.
    * - S2
-     - The periphery on VDDH leaks about 250 nA in retention, so the whole
-       macro exceeds the 200 nA main figure while the row passes.
+     - The periphery on VDDH leaked 3.4 to 4.1 uA in retention at ff_hot, so
+       the whole macro exceeded the 200 nA main figure while the row passed.
      - high
-     - Open. A periphery header and wordline clamps are needed, and the
-       200 nA must be divided over the whole macro.
-     - leakage bench prints ``vddh_na`` (3.4 to 4.1 uA at ff_hot, schematic) and
-       ``macro_na``, held to 200 nA by the project's row
-       ``macro_retention_leakage``, which stands in the pending list.
+     - Superseded by R15.
+     - see R15.
+   * - R11
+     - The leakage bench always retained with zeros in the address and data
+       registers, so a last access to word 15 with 0xFFFF could add about
+       350 nA unseen.
+     - high
+     - Address and data registers are cleared from PARK to WAKE, and pFETs
+       were chosen from the schematics, not from one measured state.
+     - leakage bench at every corner: reads word 0 on the request edge and
+       holds every pin at one through the hold (``entry_read_errors``,
+       ``macro_na``).
+   * - R12
+     - A clock left running in retention costs about 31 uA through the flops
+       of the timing control.
+     - medium
+     - Register and control clocks pass through dlclkp clock-gate cells that
+       close from PARK to WAKE.
+     - ``make clockrun``: the leakage bench at ff_hot with CLK running at
+       50 MHz, outside CI, recorded in design note 5.7.
+   * - R13
+     - The sign-off run outgrows its CPU budget.
+     - medium
+     - The leakage bench sets the checkerboard by initial conditions and
+       enters retention at the sixth clock edge, keeping the 400 us hold and
+       the 2% rule.
+     - README table of CPU times and the wall time of the last CI run.
+   * - R15
+     - The whole macro leaked 20 times its main figure through regular pFETs
+       of the periphery.
+     - high
+     - Every custom periphery pFET whose gate is not held low in every
+       retention state is pfet_01v8_hvt (design note 3.3).
+     - the project's row ``macro_retention_leakage`` on the leakage bench at
+       every corner, with ``read_access`` at ss_cold still met.

@@ -12,19 +12,15 @@ xsequencer CLK RSTN RET RDY PARK SLEEP VDDH VSS ulvr_sequencer
 xswitch SLEEP HDRG RETON VDDH VSS ulvr_switch_driver
 
 * periphery rail
-* The periphery sits on a net of its own so that a header can be added there
-* later. Until then a short met1 strap joins it to VDDH.
+* The periphery stays powered in retention on a net of its own, joined to
+* VDDH by a short met1 strap. Its leakage is held down by hvt pFETs.
 rvddp VDDH VDDP sky130_fd_pr__res_generic_m1 w=4 l=20
 
-* core and its estimated wire loads
+* core, drawn and extracted
 xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + HDRG RETON VDDA VRET VVDD VSS ulvr_core
-xwires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ VVDD VSS ulvr_core_wires
 
 * input registers and timing
 xcontrol CLK EN WE A0 A1 A2 A3

@@ -26,9 +26,9 @@ def read_waves(plan, word, delay=4e-9):
 def test_preset_sets_q_high_for_a_one():
     lines = stimulus.preset_lines([(0, 0x0001), (3, 0x8000)])
     assert len(lines) == 2 * stimulus.BITS
-    assert lines[0] == ".ic v(xdut.xcore.xarray.xr0c0.q)={vdd} v(xdut.xcore.xarray.xr0c0.qb)=0"
-    assert lines[1] == ".ic v(xdut.xcore.xarray.xr0c1.qb)={vdd} v(xdut.xcore.xarray.xr0c1.q)=0"
-    assert lines[-1] == ".ic v(xdut.xcore.xarray.xr3c15.q)={vdd} v(xdut.xcore.xarray.xr3c15.qb)=0"
+    assert lines[0] == ".ic v(xdut.xcore.xarray_xr0c0_q)={vdd} v(xdut.xcore.xarray_xr0c0_qb)=0"
+    assert lines[1] == ".ic v(xdut.xcore.xarray_xr0c1_qb)={vdd} v(xdut.xcore.xarray_xr0c1_q)=0"
+    assert lines[-1] == ".ic v(xdut.xcore.xarray_xr3c15_q)={vdd} v(xdut.xcore.xarray_xr3c15_qb)=0"
 
 
 def test_preset_words_are_read_back():

@@ -153,6 +153,80 @@ def test_entry_figures():
     assert figures["vret_sink_peak_ua"] == pytest.approx(2000.0)
 
 
+def wake_pulse(waves, plan, charge, start_after, width=20e-9):
+    """Adds a square current pulse of the given charge after the wake request."""
+    times = stimulus.edge_times(plan.cycles)
+    wake = times[plan.hold_start + 1] + stimulus.INPUT_DELAY
+    time = waves["time"]
+    pulse = (time >= wake + start_after) & (time < wake + start_after + width)
+    waves["i(vret)"] = waves["i(vret)"] + np.where(pulse, charge / width, 0.0)
+    return waves
+
+
+def test_wake_charge_of_known_pulse():
+    plan, waves = retention_waves()
+    waves["i(vret)"] = np.full_like(waves["time"], -1e-9)
+    wake_pulse(waves, plan, 1e-12, 20e-9)
+    figures = words.wake_figures(waves, plan, VDD)
+    assert figures["wake_vret_charge_pc"] == pytest.approx(1.0 - 1e-9 * words.WAKE_WINDOW * 1e12,
+                                                           abs=0.01)
+    assert figures["wake_vret_peak_ua"] == pytest.approx(50.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-12, 1e-12), (1e-12, 0.4e-12)])
+def test_wake_peak_is_the_larger_pulse_in_either_order(first, second):
+    plan, waves = retention_waves()
+    wake_pulse(waves, plan, first, 20e-9)
+    wake_pulse(waves, plan, second, 50e-9)
+    figures = words.wake_figures(waves, plan, VDD)
+    assert figures["wake_vret_peak_ua"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["wake_vret_charge_pc"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_charge_drawn_from_the_rail_is_negative():
+    plan, waves = retention_waves()
+    wake_pulse(waves, plan, -0.5e-12, 20e-9)
+    assert words.wake_figures(waves, plan, VDD)["wake_vret_charge_pc"] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_wake_charge_leaves_out_entry_and_later_reads():
+    plan, waves = retention_waves()
+    wake_pulse(waves, plan, 0.3e-12, 20e-9)
+    wake_pulse(waves, plan, 2e-12, -40e-9)
+    wake_pulse(waves, plan, 2e-12, words.WAKE_WINDOW + 10e-9)
+    assert words.wake_figures(waves, plan, VDD)["wake_vret_charge_pc"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_wake_window_follows_the_wake_request():
+    plan, waves = retention_waves(ret_fall_late=30e-9)
+    wake_pulse(waves, plan, 1e-12, 10e-9)
+    assert words.wake_figures(waves, plan, VDD)["wake_vret_charge_pc"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_wake_charge_needs_the_vret_current():
+    plan, waves = retention_waves()
+    del waves["i(vret)"]
+    with pytest.raises(WaveError):
+        words.wake_figures(waves, plan, VDD)
+
+
+def test_wake_charge_needs_the_whole_window():
+    plan, waves = retention_waves()
+    times = stimulus.edge_times(plan.cycles)
+    cut = waves["time"] < times[plan.hold_start + 1] + 60e-9
+    short = {name: values[cut] for name, values in waves.items()}
+    with pytest.raises(WaveError):
+        words.wake_figures(short, plan, VDD)
+
+
+def test_integral_of_a_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    values = time * 1e6
+    assert words.integral(time, values, 2.5e-9, 7.5e-9) == pytest.approx(25e-12, rel=1e-9)
+    with pytest.raises(WaveError):
+        words.integral(time, values, 7.5e-9, 2.5e-9)
+
+
 def test_missing_output_vector_fails():
     plan, waves = retention_waves()
     del waves["v(q5)"]

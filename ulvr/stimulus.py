@@ -17,7 +17,8 @@ WORDS = 16
 BITS = 16
 RESET_EDGES = 2
 IDLE_EDGES = 3
-ARRAY = "xdut.xcore.xarray"     # instance path of the cell array in the benches
+# Storage nodes in the benches, on the flat extracted core (x1/n becomes x1_n)
+CELL_NODE = "xdut.xcore.xarray_xr{row}c{bit}_{node}"
 
 
 @dataclass(frozen=True)
@@ -225,8 +226,9 @@ def preset_lines(preset):
     for row, word in preset:
         for bit in range(BITS):
             high, low = ("q", "qb") if (word >> bit) & 1 else ("qb", "q")
-            cell = f"{ARRAY}.xr{row}c{bit}"
-            lines.append(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+            high = CELL_NODE.format(row=row, bit=bit, node=high)
+            low = CELL_NODE.format(row=row, bit=bit, node=low)
+            lines.append(f".ic v({high})={{vdd}} v({low})=0")
     return lines
 
 

@@ -13,6 +13,7 @@ from ulvr.waves import WaveError, read_wrdata, run_post, value_at, vector
 
 SAMPLE_AFTER = 15e-9    # Q is sampled this long after the read edge
 VALID = 0.1             # a bit is valid within 10% of its rail
+WAKE_WINDOW = 120e-9    # VRET charge is summed this long after the wake request
 
 
 def bit_valid(volts, bit, vdd):
@@ -78,6 +79,36 @@ def entry_figures(waves, plan):
     }
 
 
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values from start to stop, ends interpolated."""
+    if stop <= start:
+        raise WaveError(f"empty window {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([value_at(time, values, start)], values[inside],
+                              [value_at(time, values, stop)]))
+    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2))
+
+
+def wake_figures(waves, plan, vdd):
+    """Charge and peak current into VRET after the wake request.
+
+    i(vret) is the current into the feed's source, so a positive figure is
+    charge pushed into the rail. The window ends eight or more time constants
+    of the 10 ohm, 1 nF feed after VVDD has risen, so the charge held on the
+    decoupling capacitor has gone on to the source by then.
+    """
+    time = vector(waves, "time")
+    times = stimulus.edge_times(plan.cycles)
+    wake = crossing(time, vector(waves, "v(ret)"), vdd / 2, "fall", times[plan.hold_start])
+    current = vector(waves, "i(vret)")
+    window = (time >= wake) & (time <= wake + WAKE_WINDOW)
+    return {
+        "wake_vret_charge_pc": integral(time, current, wake, wake + WAKE_WINDOW) * 1e12,
+        "wake_vret_peak_ua": float(np.max(current[window])) * 1e6,
+    }
+
+
 def main(argv):
     name = argv[1] if len(argv) > 1 else "retention"
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -89,6 +120,8 @@ def main(argv):
     print(f"bit_errors = {errors}")
     for name, value in entry_figures(waves, plan).items():
         print(f"{name} = {value:.3f}")
+    for name, value in wake_figures(waves, plan, vdd).items():
+        print(f"{name} = {value:.4f}")
     if first_read_ns is None:
         print("the first read after wake never returned its word", file=sys.stderr)
         return 1
