@@ -4,7 +4,7 @@
 
 set out    build/layout
 set width  7.0
-set height 2.46
+set height 2.535
 set rows   16
 set cols   16
 set right  [expr {$cols * $width}]
@@ -68,7 +68,7 @@ rect poly -1.30 -1.00 [expr {$right + 1.30}] -0.85
 rect poly -1.30 [expr {$top + 0.45}] [expr {$right + 1.30}] [expr {$top + 0.60}]
 rect poly -1.30 [expr {$top + 0.85}] [expr {$right + 1.30}] [expr {$top + 1.00}]
 for {set row 0} {$row < $rows} {incr row} {
-    foreach {low high} {0.14 0.39 0.75 1.05 1.33 1.83} {
+    foreach {low high} {0.14 0.49 0.825 1.125 1.405 1.905} {
         lassign [band $row $low $high] y1 y2
         rect poly -1.30 $y1 -0.40 $y2
         rect poly [expr {$right + 0.40}] $y1 [expr {$right + 1.30}] $y2
@@ -92,26 +92,26 @@ foreach side {left right} {
     for {set row 0} {$row < $rows} {incr row} {
         # VVDD row to a via stack, widened away from the wordline
         lassign [beside $side 0.14 1.50] x1 x2
-        lassign [band $row 0.495 0.725] y1 y2
+        lassign [band $row 0.570 0.800] y1 y2
         rect metal1 $x1 $y1 $x2 $y2
         lassign [beside $side 1.15 1.50] x1 x2
-        lassign [band $row 0.405 0.725] y1 y2
+        lassign [band $row 0.480 0.800] y1 y2
         rect metal1 $x1 $y1 $x2 $y2
         rect metal2 [expr {$x1 - 0.01}] $y1 [expr {$x2 + 0.01}] $y2
-        lassign [band $row 0.435 0.695] v1 v2
+        lassign [band $row 0.510 0.770] v1 v2
         rect via1 [expr {$x1 + 0.045}] $v1 [expr {$x2 - 0.045}] $v2
-        lassign [band $row 0.425 0.705] v1 v2
+        lassign [band $row 0.500 0.780] v1 v2
         rect via2 [expr {$x1 + 0.035}] $v1 [expr {$x2 - 0.035}] $v2
 
         # VRET row to its strap
         lassign [beside $side 0.14 2.75] x1 x2
-        lassign [band $row 1.500 1.730] y1 y2
+        lassign [band $row 1.575 1.805] y1 y2
         rect metal1 $x1 $y1 $x2 $y2
         lassign [beside $side 2.25 2.75] x1 x2
-        lassign [band $row 1.455 1.775] y1 y2
+        lassign [band $row 1.530 1.850] y1 y2
         rect metal1 $x1 $y1 $x2 $y2
         lassign [beside $side 2.37 2.63] x1 x2
-        lassign [band $row 1.485 1.745] y1 y2
+        lassign [band $row 1.560 1.820] y1 y2
         rect via1 $x1 $y1 $x2 $y2
     }
 
@@ -140,7 +140,7 @@ rect metal3 -1.75 [expr {$top + 0.50}] [expr {$right + 3.10}] [expr {$top + 2.50
 
 # wordlines out to the left edge
 for {set row 0} {$row < $rows} {incr row} {
-    lassign [band $row 0.865 1.095] y1 y2
+    lassign [band $row 0.940 1.170] y1 y2
     rect metal1 -4.00 $y1 -0.14 $y2
 }
 
@@ -252,7 +252,7 @@ rrect via1 1.005 1.00 1.265 1.26
 
 set index 1
 for {set row 0} {$row < $rows} {incr row} {
-    lassign [band $row 0.865 1.095] y1 y2
+    lassign [band $row 0.940 1.170] y1 y2
     port_label WL$row metal1 -4.00 $y1 -3.80 $y2 $index
     incr index
 }

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {ulvr_cell, ten-transistor dual-mode retention cell} -400 -420 0 0 0.4 0.4 {}
-T {AX 0.42/0.25, long to keep the read ratio against the stacked pull-down} -330 -290 0 0 0.2 0.2 {}
+T {AX 0.42/0.35. L 0.35 for low leakage and spread into the parked bitline in retention, and for the read ratio against the stacked pull-down} -330 -290 0 0 0.2 0.2 {}
+T {AX 0.42/0.35, as on the left: low leakage and spread into the parked bitline} 560 -310 0 0 0.2 0.2 {}
 T {PU 0.42/0.25 regular Vt, since lvt at zero gate bias leaks more than the pull-down sinks at fs 70 C. L centres the retention trip between sf and fs} 50 -150 0 0 0.2 0.2 {}
 T {PD1 0.84/0.30, conducts more than L 0.15 below threshold (reverse short-channel effect)} -330 -40 0 0 0.2 0.2 {}
 T {PD2 0.84/0.50, long to balance the retention trip with PU and keep its zero-gate leakage under FB} -330 140 0 0 0.2 0.2 {}
@@ -17,7 +18,7 @@ C {iopin.sym} -400 -100 0 0 {name=p3 lab=WL}
 C {iopin.sym} -400 -70 0 0 {name=p4 lab=VVDD}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=VRET}
 C {iopin.sym} -400 -10 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -150 -200 0 0 {name=MAXL L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 -200 0 0 {name=MAXL L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -130 -230 0 1 {name=l1 lab=BL}
 C {lab_pin.sym} -170 -200 0 0 {name=l2 lab=WL}
 C {lab_pin.sym} -130 -170 0 1 {name=l3 lab=Q}
@@ -42,7 +43,7 @@ C {lab_pin.sym} 170 -30 0 1 {name=l17 lab=Q}
 C {lab_pin.sym} 130 0 0 0 {name=l18 lab=VRET}
 C {lab_pin.sym} 170 30 0 1 {name=l19 lab=NL}
 C {lab_pin.sym} 170 0 0 1 {name=l20 lab=VVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 650 -200 0 0 {name=MAXR L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 -200 0 0 {name=MAXR L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 -230 0 1 {name=l21 lab=BLB}
 C {lab_pin.sym} 630 -200 0 0 {name=l22 lab=WL}
 C {lab_pin.sym} 670 -170 0 1 {name=l23 lab=QB}
