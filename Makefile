@@ -12,7 +12,7 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist sequencer layout pictures main nosink clockrun sim test pytest signoff clean
+.PHONY: all deps netlist sequencer layout pictures main nosink clockrun cellmode pullup crossings sim test pytest signoff clean
 
 all: deps netlist sequencer layout main
 
@@ -99,6 +99,37 @@ clockrun: deps netlist sequencer layout
 # one bench at one corner: make sim BENCH=qsnm_ret CORNER=fs_hot
 sim: netlist sequencer layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+CELL_VARIANTS := landed variant_gate_vss variant_gate_out variant_no_feedback variant_schmitt
+CELL_BENCHES  := cell_vtc qsnm_ret qsnm_read cell_leakage
+CROSS_BENCHES := qsnm_ret qsnm_read cell_vtc switch_driver sense
+
+# landed cell and its feedback variants through the cell benches, every corner
+cellmode: netlist
+	@mkdir -p build/cellmode
+	@status=0; for variant in $(CELL_VARIANTS); do \
+	    signoff sim benches/cellmode/$$variant.toml $(CELL_BENCHES) \
+	        --out build/cellmode/$$variant -j 2 > build/cellmode/$$variant.log 2>&1 || status=1; \
+	    cat build/cellmode/$$variant.log; \
+	done; exit $$status
+
+# the cell with lvt pull-ups: state held on 0.38 V and leakage of 256 cells
+pullup: netlist
+	@mkdir -p build/cellmode
+	@signoff sim benches/cellmode/variant_lvt_pullup.toml cell_leakage --corner ff_hot,fs_hot \
+	    --out build/cellmode/variant_lvt_pullup -j 2 > build/cellmode/variant_lvt_pullup.log 2>&1; \
+	    status=$$?; cat build/cellmode/variant_lvt_pullup.log; exit $$status
+
+# short block benches at the crossings of the ranges
+crossings: netlist sequencer layout
+	@mkdir -p build/crossings
+	@signoff sim benches/crossings/crossings.toml $(CROSS_BENCHES) \
+	    --out build/crossings/run -j 2 > build/crossings/crossings.log 2>&1; \
+	    status=$$?; cat build/crossings/crossings.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Checks

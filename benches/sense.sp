@@ -1,3 +1,5 @@
+ULVR column read at the macro's sense timing
+* ============================================================================
 * sense.sp   one column read at the macro's sense timing
 * ============================================================================
 
@@ -240,7 +242,7 @@ foreach bit 0 1
   set least = $&least
 end
 
-let read_errors = $errors
-let split_mv = 1000 * $least
-print read_errors split_mv
+let read_errors      = $errors
+let bitline_split_mv = 1000 * $least
+print read_errors bitline_split_mv
 .endc

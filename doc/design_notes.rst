@@ -3,13 +3,15 @@ ULVR16X16 design notes
 ===========================
 
 Each note records a design failure met while the macro was built, with its
-cause and its fix. Every figure is from the schematic; nothing is extracted
-yet. Figures in sections 1 to 4 come from the block benches named in each note
-(``cell_vtc``, ``qsnm_ret``, ``qsnm_read``, ``switch_driver``, ``sense``,
-``control`` and the ``periphery_*`` decks) run with ``signoff sim``. A
-single-device current quoted in section 1 comes from a scratch DC sweep that is
-not kept in the project. Figures in section 5 come from the macro benches
-(``retention``, ``leakage``) at the corners named.
+cause and its fix. Figures in sections 1 to 4 come from the block benches
+named in each note (``cell_vtc``, ``qsnm_ret``, ``qsnm_read``,
+``switch_driver``, ``sense``, ``control`` and the ``periphery_*`` decks) run
+with ``signoff sim`` on the schematic, unless a note says otherwise. A
+single-device current quoted in section 1 comes from a scratch DC sweep that
+is not kept in the project. Figures in section 5 come from the macro benches
+(``retention``, ``leakage``) at the corners named, on the schematic until the
+core was drawn and on the extracted core after it, as each note says. Section
+6 holds the layout, with extracted figures, and section 7 the crossings.
 
 1 Cell
 ======
@@ -28,18 +30,75 @@ departs from the cell description of the specification, which names
 pfet_01v8_lvt at L 0.35 for the pull-ups; the feedback devices keep that
 device.
 
-1.2 No hysteresis in this topology
-----------------------------------
+The cell with pfet_01v8_lvt pull-ups of 0.42/0.35 was run again on the cell
+benches at the sizes of the current schematic (``make pullup`` and
+``signoff sim benches/cellmode/variant_lvt_pullup.toml qsnm_ret cell_leakage
+--corner tt,ff_hot,fs_hot``, schematic). Released from a full split, it keeps
+no state at ff_hot or at fs_hot, on 0.38 V or on 0.42 V, and ``qsnm_ret``
+cannot set a state at either corner. On 0.42 V, 256 such cells draw 6853 nA
+from the retention rail at ff_hot and 2256 nA at fs_hot, against 3.1 nA and
+6.7 nA for the landed cell. That is less than the 18 to 47 uA that the
+one-device currents suggest, because with the state lost both outputs sit
+within 20 mV of the rail and no pull-up has the whole rail across it. At tt the
+lvt cell keeps a 395 mV split on 0.42 V but only 183 mV on 0.38 V, and 256
+cells draw 265 nA.
 
-The transfer-curve bench (``benches/cell_vtc.sp``) finds at most 0.006 mV of
-hysteresis at any corner, in retention and at VDDH. The feedback device runs
-from the output to the PD1-PD2 node, so every current that the pull-up sends
-into the output reaches ground through PD2. The feedback then shifts the trip
-point but adds no regeneration of its own. A real Schmitt mode would need the
-PD1-PD2 node fed from VVDD under control of the output. The feedback device is
-kept because it still raises the worst retention QSNM (96.8 mV at sf_cold
-against 82.3 mV without it at fs_hot). The plan's fallback, the feedback gate
-on VSS, gives 84.8 mV at sf_cold and was not taken.
+1.2 No hysteresis from a feedback device with a fixed gate
+----------------------------------------------------------
+
+With its input held, a half cell has two free nodes, the output and the
+PD1-PD2 node. Every gate sits on the input or on a rail, so each device is a
+two-terminal element whose current rises with the voltage of the node that it
+leaves and falls with the voltage of the node that it enters. A device between
+the two nodes adds the same conductance to the diagonal of the Jacobian of the
+node currents as it takes from the other entry of that column, and a device to
+a rail adds to the diagonal alone. The Jacobian is therefore column diagonally
+dominant with a positive diagonal, its determinant is positive at every bias,
+and the output is a single-valued function of the input. The transfer curve
+cannot fold, wherever the fixed-gate device sits. A feedback gate on the half
+cell's own output changes nothing either, because the feedback device runs
+from that output to the PD1-PD2 node, and a gate tied to one of its own
+terminals leaves it a two-terminal element. Hysteresis needs a device whose
+gate sits on the output while its channel feeds the other node, as the
+feedback nFET of a classic Schmitt trigger does. Its transconductance then
+enters the output's column without adding to the diagonal.
+
+Three cells were run through the cell benches with ``make cellmode``
+(schematic netlists at the sizes of ``xschem/ulvr_cell.sch``, AX 0.42/0.35).
+The cell without a feedback device and a cell with an added Schmitt nFET
+(nfet_01v8 0.42/0.15 from VVDD to the PD1-PD2 node, gate on the output) were
+run beside them for comparison. The table below gives the figures. Hysteresis
+is the largest magnitude from ``cell_vtc`` over the five corners at 0.38 V and
+over ss_cold, sf_cold and fs_hot at 1.62 V. QSNM is from ``qsnm_ret`` on
+0.38 V and ``qsnm_read`` at 1.62 V, and leakage from ``cell_leakage`` at
+ff_hot on 0.42 V for 256 cells.
+
+==============================  ==========  ==========  ===============  ===============  =======
+cell                            hysteresis  hysteresis  retention QSNM   read QSNM        leakage
+                                0.38 V      1.62 V      sf_cold, fs_hot  sf_cold, fs_hot  ff_hot
+                                (mV)        (mV)        (mV)             (mV)             (nA)
+==============================  ==========  ==========  ===============  ===============  =======
+landed, feedback gate on VRET   0.011       0.013       97.9, 98.2       208.0, 302.7     3.11
+feedback gate on VSS            0.010       0.003       85.5, 101.3      208.0, 306.2     3.11
+feedback gate on own output     0.005       0.0001      91.7, 101.3      221.8, 322.8     3.11
+no feedback device              0.010       0.0003      98.0, 82.3       221.5, 327.6     2.76
+Schmitt nFET added              27.0        96.9        113.0, 98.2      208.5, 302.9     3.42
+==============================  ==========  ==========  ===============  ===============  =======
+
+The three fixed-gate attempts agree with the analysis. The gate on the output
+gains no hysteresis and departs from the specification's fixed gate bias, so
+it is not kept. Over the five corners the worst retention QSNM is 97.9 mV for
+the landed cell, 85.5 mV with the gate on VSS and 91.7 mV with the gate on the
+output (all at sf_cold), and 82.3 mV with no feedback device (fs_hot). The
+landed cell meets every row with the best of these and is kept. Its feedback
+device earns its place at fs_hot, where it lifts the margin from 82.3 to
+98.2 mV, and costs 0.2 mV at sf_cold.
+
+The Schmitt nFET shows that the bench finds hysteresis where it exists
+(27.0 mV at 0.38 V and 96.9 mV at 1.62 V, both at sf_cold). Even so it leaves
+the worst retention QSNM at 98.2 mV at fs_hot, where the feedback pFET
+already holds the PD1-PD2 node. In the held state none of these devices
+carries a current of its own, so the leakage hardly moves between them.
 
 1.3 PD1 at minimum length is weak below threshold
 -------------------------------------------------
@@ -64,6 +123,30 @@ by 0.05 mV or less.
 The QSNM deck first printed PWL times with six significant digits, which
 merged neighbouring breakpoints on the long ramps and cut runs short. Times
 are now written with twelve digits.
+
+1.6 The transfer-curve bench carried its own copy of the half cell
+------------------------------------------------------------------
+
+``benches/cell_vtc.sp`` held a hand-copied half cell, so it could neither
+follow the schematic or the drawn cell nor take a variant. It now forces QB of
+the library's ``ulvr_cell`` and reads Q, with the right half as the load. QB
+is driven through 10 ohm. Through 1 kohm the right half closes the latch loop
+around the source, and the bench read 45.2 mV of hysteresis at 1.62 V at
+sf_cold (13.8 mV at tt) on the landed cell, which has none. On the same cell
+the new bench agrees with the old one within 0.01 mV on the retention trip
+points and within 3.4 mV on the active ones at every corner.
+
+1.7 Mismatch at the worst corners
+---------------------------------
+
+The nominal retention QSNM is lowest at sf_cold and fs_hot, and the read is
+slowest at ss_cold. The project's rows retention_qsnm_mismatch_worst and
+read_mismatch_worst repeat the two mismatch runs there with the same seeds.
+Over 50 samples on 0.38 V the extracted cell keeps at least 57.2 mV at sf_cold
+(sample 25) and 80.9 mV at fs_hot, against 126.1 mV at tt (``qsnm_ret``,
+extracted cell). In the worst sample the two stored states differ by 40 mV
+(97.0 and 57.2 mV), so the tail comes from the imbalance between the halves,
+and the PD1-PD2 node of the weak side holds at 360 mV.
 
 2 Power switches
 ================
@@ -160,6 +243,22 @@ note 2.2). Read access at ss_cold rose from 3.05 to 3.21 ns at 0 C and was
 3.13 ns at 70 C (``access``), active power at tt fell from 0.229 to 0.226 mW
 (``active``), and the retention bench at ss_cold still read 0 bit errors with
 the first read 62.9 ns after the wake request (``retention``).
+
+3.4 A zero error count carries no spread
+----------------------------------------
+
+The column bench printed its read error count, which is 0 in every mismatch
+sample, so a row over the samples saw no spread. It now also prints
+``bitline_split_mv``, the smallest BL-BLB split at SAE over its two reads. A
+measure that finds nothing leaves the split at -1000 mV, so a broken run
+fails its row. The project's row read_split holds it to 120 mV, the split
+that the read access budget assumes at SAE.
+
+Over the 30 samples of each mismatch run (``sense`` after the change to hvt
+periphery pFETs, extracted cell and schematic periphery) no read fails. The
+least split at SAE is 597 mV at tt (sample 22), 638 mV at ss_cold and 857 mV
+at sf_cold, and the slowest CLK to Q in the column bench is 2.86 ns at
+ss_cold.
 
 4 Timing control and sequencer
 ==============================
@@ -260,16 +359,28 @@ The leakage figure needs the cells in retention, not the writes that put the
 data there, and the retention bench already writes and reads the
 checkerboard. The leakage bench now sets the checkerboard by initial
 conditions on every storage node, reads one word to check it, and enters
-retention at the sixth clock edge. One run at ff_hot fell from 4.5 to 2.4 CPU
-minutes and one at sf_cold took 2.8 minutes. Initial conditions cannot shorten
+retention at the sixth clock edge. One run at ff_hot on the schematic core
+fell from 4.5 to 2.4 CPU minutes and one at sf_cold took 2.8 minutes. Initial conditions cannot shorten
 the settling of the PD1-PD2 nodes, which are at the cell supply until entry,
 so the 400 us hold stays. At sf_cold two successive 1 us averages first agree
 within 2% after 127 us.
 
+5.7 Retention current with the clock left running
+-------------------------------------------------
+
+The 200 nA figure holds with CLK stopped. With CLK left running at 50 MHz
+through retention, the register and control clocks stay closed by their
+clock-gate cells, and the whole macro drew 3870 nA at ff_hot (VDDH 3867 nA,
+array and switches 3.16 nA), from ``make clockrun``, the leakage bench with
+5 us of clocked hold on the extracted core before the access-device change of
+note 6.5. That current is the sequencer's flip-flops, the clock-gate latches
+and the clock pin's own load, about 0.15 pJ a cycle, against about 31 uA
+estimated for ungated registers.
+
 6 Layout
 ========
 
-The cell is 7.00 by 2.46 um. Each half has its n chain (AX, PD1, PD2) and its
+The cell is 7.00 by 2.535 um. Each half has its n chain (AX, PD1, PD2) and its
 p chain (PU, FB) with every gate horizontal, and the p chains share the
 central n-well on VVDD. Rows are flipped in turn and columns mirrored, so
 neighbours share bitline contacts, n-taps, the VSS row and the wells. The core
@@ -303,7 +414,8 @@ Each cell's p-tap first reached into the flipped row above, and the core's
 DRC found 512 nsdm/psdm overlaps in KLayout's deck with Magic contact and
 spacing errors. Each cell now owns its tap up to its own edge and the two
 rows' taps abut, which with the butting tap length (0.29 um) and the tap
-contact spacing sets the height to 2.46 um. The n chains also moved 0.05 um
+contact spacing set the height to 2.46 um, before note 6.5 added 0.075 um.
+The n chains also moved 0.05 um
 in from the column edge, because the PSDM of mirrored columns stood 0.35 um
 apart against the 0.38 um rule.
 
@@ -317,3 +429,99 @@ the currents are femtoamperes. The cold figures are therefore settling
 current above the steady state, and the row still holds there with a wide
 margin. The judged corner, ff_hot, reads 3.159 nA for the array and both
 switches (against 3.22 nA on the schematic macro bench).
+
+6.5 The access device drained the high node in one mismatch sample
+-------------------------------------------------------------------
+
+In retention the wordline is held low and the bitlines are parked at 0 V, so
+AX leaks from the high storage node into the bitline. With AX at 0.42/0.25 a
+low-threshold draw on AX took the retention QSNM of the extracted cell at
+sf_cold to 18.4 mV in one of 50 fixed-seed samples, against the 40 mV row at
+that corner. The extracted netlist with single devices resized
+(``signoff sim`` on a scratch configuration, not kept) showed the cause.
+Longer or wider PU, FB, PD1 or PD2 left that sample at 18.4 mV, while AX at
+L 0.30 gave 34.0 mV and at L 0.35 gave 46.7 mV. Both access devices are now
+nfet_01v8 0.42/0.35, which also raises the read QSNM.
+
+There was no room for 0.1 um more poly between the bitline contact and the
+storage-node contact, so everything above AX moved up 0.075 um, the
+poly-to-diffusion spacing between the AX end cap and the wider PD1
+diffusion. The cell grew from 2.46 to 2.535 um. On the redrawn extracted cell
+the retention QSNM at sf_cold is 97.8 mV nominal and 57.2 mV least over 50
+samples, and at fs_hot 98.2 and 80.9 mV. The read QSNM at 1.62 V is 210.7 mV
+at sf_cold (162.9 mV before) and 303.6 mV at fs_hot. Device numbering changed
+with the layout, so sample N is not the same draw before and after.
+
+7 Crossings
+===========
+
+Before the corners count as closed, each block's shortest bench was run once
+at the crossings of the ranges with ``make crossings``
+(``benches/crossings/crossings.toml``, outside CI, drawn cell extracted,
+everything else schematic). Slow process meets the high supply and cold, fast
+process the low supply and hot, sf is taken hot and fs cold at 1.62 V, and
+each is run with VRET at 0.38 V and 0.42 V. Passives sit at the end opposite
+the transistors (low at ss, high at ff) and at their typical values for sf and
+fs, as in the locked corners. Of these benches only ``switch_driver`` holds a
+kit passive (the MIM capacitor that stands in for the array on VVDD).
+
+Every block works at every crossing, and every row that these benches carry
+is met. The cell figures are given first. The retention half of ``cell_vtc``
+always runs on 0.38 V, so its trip point does not follow VRET.
+
+==================  ==============  =========  ===========  ==========  ===========  ==========
+corner              retention QSNM  read QSNM  hysteresis   hysteresis  trip, 0.38   trip, VDDH
+                    on VRET (mV)    (mV)       0.38 V (mV)  VDDH (mV)   V (mV)       (mV)
+==================  ==============  =========  ===========  ==========  ===========  ==========
+ss_cold_1v98_ret38  145.6           306.5      0.013        0.002       175.1        844.2
+ss_cold_1v98_ret42  165.6           306.5      0.013        0.016       175.1        845.6
+ff_hot_1v62_ret38   133.0           230.8      0.001        0.001       208.8        698.1
+ff_hot_1v62_ret42   153.2           230.8      0.001        0.000       208.8        705.7
+sf_hot_1v62_ret38   122.3           198.5      0.001        0.008       138.8        657.4
+sf_hot_1v62_ret42   143.9           198.5      0.001        0.017       138.8        658.1
+fs_cold_1v62_ret38  112.8           319.7      0.002        0.001       244.5        739.5
+fs_cold_1v62_ret42  132.3           319.1      0.002        0.004       244.5        741.9
+==================  ==============  =========  ===========  ==========  ===========  ==========
+
+The lowest retention QSNM at a crossing is 112.8 mV (fs_cold on 0.38 V), above
+the 97.8 mV of the locked corners. The read QSNM is lowest at sf_hot,
+198.5 mV, which is below the 210.7 mV of sf_cold (extracted cell,
+``qsnm_read``), so the worst read corner lies outside the locked set. It meets the 120 mV row by 78 mV and is recorded
+here.
+
+The table below gives the power-switch figures.
+
+==================  ===========  =======  =====  =====  =====  ======  =======  =======  =====  ======
+corner              charge into  header   entry  wake   VVDD   VRET    VDDA to  inrush   VVDD   VDDH
+                    VRET at      gate at  dead   dead   after  peak    VRET     (mA)     wake   in
+                    wake (pC)    RETON    (ns)   (ns)   wake   (mV)    (uA)              (ns)   reten-
+                                 (mV)                   (%)                                     tion
+                                                                                                (nA)
+==================  ===========  =======  =====  =====  =====  ======  =======  =======  =====  ======
+ss_cold_1v98_ret38  -0.0018      1.04     0.229  0.690  100    382.6   1.09     1.53     6.35   0.028
+ss_cold_1v98_ret42  -0.0018      1.04     0.229  0.690  100    422.5   1.04     1.51     6.30   0.028
+ff_hot_1v62_ret38   -0.0015      1.67     0.234  0.917  100    382.0   0.58     1.06     8.35   0.054
+ff_hot_1v62_ret42   -0.0014      1.67     0.234  0.917  100    421.9   0.53     1.04     8.26   0.054
+sf_hot_1v62_ret38   -0.0014      0.96     0.285  1.028  100    381.9   0.70     0.90     9.10   0.042
+sf_hot_1v62_ret42   -0.0014      0.96     0.285  1.028  100    421.7   0.64     0.88     9.01   0.042
+fs_cold_1v62_ret38  -0.0013      0.84     0.286  1.040  100    381.6   0.47     1.08     8.22   0.014
+fs_cold_1v62_ret42  -0.0013      0.84     0.286  1.040  100    421.5   0.41     1.06     8.15   0.014
+==================  ===========  =======  =====  =====  =====  ======  =======  =======  =====  ======
+
+The table below gives the column read figures (one read of each value, no
+mismatch). The access time runs from CLK to Q in the column bench, slower of
+the two reads.
+
+==================  ===========  ==================  ===========  ===========
+corner              read errors  least split at SAE  CLK to SAE   CLK to Q
+                                 (mV)                (ns)         (ns)
+==================  ===========  ==================  ===========  ===========
+ss_cold_1v98_ret38  0            735                 1.40         1.71
+ss_cold_1v98_ret42  0            735                 1.40         1.71
+ff_hot_1v62_ret38   0            564                 1.55         1.88
+ff_hot_1v62_ret42   0            564                 1.55         1.88
+sf_hot_1v62_ret38   0            723                 1.91         2.30
+sf_hot_1v62_ret42   0            723                 1.91         2.30
+fs_cold_1v62_ret38  0            547                 1.73         2.13
+fs_cold_1v62_ret42  0            547                 1.73         2.13
+==================  ===========  ==================  ===========  ===========

@@ -52,7 +52,8 @@ failing case, its severity, the fix and the covering test or run.
      - The feedback device cannot hold the PD1-PD2 node at fs, 70 C, so the
        hysteresis is lost in retention.
      - high
-     - FB 1.0/0.35 lvt, PD1 0.84/0.30, PD2 0.84/0.50, AX 0.42/0.25. The node
+     - FB 1.0/0.35 lvt, PD1 0.84/0.30, PD2 0.84/0.50, AX 0.42/0.25 (0.42/0.35
+       since design note 6.5). The node
        holds at 373 to 380 mV on 0.38 V at every corner, so the fallback was
        not taken. The bench finds no hysteresis at all (design note 1.2),
        which stays open.
@@ -101,6 +102,20 @@ failing case, its severity, the fix and the covering test or run.
      - high
      - Superseded by R15.
      - see R15.
+   * - R10
+     - The dual-mode inverter shows no hysteresis at any corner, at 0.38 V
+       or at 1.62 V, so the Schmitt-trigger mode of the plan is absent.
+     - high
+     - None with a fixed gate. The half cell's Jacobian is column diagonally
+       dominant at every bias, so its curve cannot fold (design note 1.2).
+       The feedback gate stays on VRET, the fixed-gate cell with the best
+       worst-corner retention QSNM (97.9 mV, against 85.5 mV with the gate
+       on VSS). cell-hysteresis is pending as shown out of reach.
+     - ``make cellmode``: ``cell_vtc``, ``qsnm_ret``, ``qsnm_read`` and
+       ``cell_leakage`` on the landed cell, the gate on VSS and the gate on
+       the output, with the cell without feedback and a Schmitt nFET cell
+       beside them (schematic). The Schmitt cell shows 27.0 mV at 0.38 V,
+       so the bench sees hysteresis where it exists.
    * - R11
      - The leakage bench always retained with zeros in the address and data
        registers, so a last access to word 15 with 0xFFFF could add about
@@ -126,6 +141,15 @@ failing case, its severity, the fix and the covering test or run.
        enters retention at the sixth clock edge, keeping the 400 us hold and
        the 2% rule.
      - README table of CPU times and the wall time of the last CI run.
+   * - R14
+     - PU and AX are 0.42 um wide, so two fingers of 0.21 um would break the
+       minimum diffusion width and have no model bin, and no
+       common-centroid cell can be drawn.
+     - low
+     - The halves are mirror images with the same device orientation and
+       surroundings, and dummy poly surrounds the array.
+     - drc and lvs of ``signoff/ulvr_cell.toml`` and
+       ``signoff/ulvr_core.toml``.
    * - R15
      - The whole macro leaked 20 times its main figure through regular pFETs
        of the periphery.
@@ -133,4 +157,30 @@ failing case, its severity, the fix and the covering test or run.
      - Every custom periphery pFET whose gate is not held low in every
        retention state is pfet_01v8_hvt (design note 3.3).
      - the project's row ``macro_retention_leakage`` on the leakage bench at
-       every corner, with ``read_access`` at ss_cold still met.
+       every corner, with ``read_access`` at ss_cold still met. The
+       switch driver's own VDDH current in retention fell from 95.2 to
+       0.089 nA at ff_hot (``switch_driver``, schematic).
+   * - R16
+     - lvt pull-ups leak 70 to 185 nA a device at ff and fs, 70 C, and the
+       cell is not bistable on 0.38 V.
+     - high
+     - Regular pfet_01v8 0.42/0.25 pull-ups. cell-pullup-device stays
+       pending until the datasheet records the change.
+     - ``make pullup``: with lvt pull-ups the cell keeps no state at ff_hot
+       or fs_hot on 0.38 V, and 256 cells draw 6.85 uA (ff_hot) and 2.26 uA
+       (fs_hot) on 0.42 V (schematic, design note 1.1).
+   * - R17
+     - At wake about 1 pC flows into VRET at every corner (1.2 pC and a
+       90 uA peak at ff_hot, 0.74 pC at sf_cold), read from the retention
+       bench's VRET current.
+     - medium
+     - The charge is the channel charge of the cells' feedback gates on
+       VRET, not a switch overlap, since the retention switch passes
+       -0.002 pC at wake (design note 2.3). The header pull-down now waits
+       for a detector on RETON that is skewed low.
+     - retention bench prints ``wake_vret_charge_pc`` with no row.
+       ``benches/switch_driver.sp`` prints the switch's own charge at every
+       corner, held within 0.1 pC by ``switch_wake_vret_charge``, with
+       ``switch_off_before_header``. The planted fault
+       ``tests/faults/wake_detector_on_retonb.patch`` fails
+       ``switch_vvdd_wake``.

@@ -30,29 +30,38 @@ into and out of retention.
 ## 1 Results
 
 The tables below give the figures of the last whole sign-off run
-(`make test`, which runs `signoff run -j 6 signoff/ulvr16x16.toml`). Every
-figure is from the schematic: leaf cells netlisted from xschem, the levels
-above from hand-written SPICE, the sequencer and timing control as the kit's
-standard-cell transistors. No layout is drawn yet, so no figure is from an
-extracted netlist, although several rows of the specification ask for one.
+(`signoff run -j 5 signoff/ulvr16x16.toml`, as `make test` runs it). The cell
+and the core (array, main header and retention switch) are drawn in Magic and
+judged on their extracted netlists (capacitance only). The QSNM rows run on
+the extracted cell. The macro benches run the extracted core inside the
+periphery, which stays schematic: leaf cells netlisted from xschem, the
+levels above from hand-written SPICE, the sequencer and timing control as the
+kit's standard-cell transistors. signoff labels those macro rows 'schematic'
+because the periphery is not drawn.
 
 The first table gives each row at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | checkerboard_retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| first_read_after_wake (ns) | 100 max | 61.5 | 62.9 | 61.1 | 62.2 | 62.2 |
-| read_access at 0 C (ns) | 5 max | 2.02 | 3.05 | 1.46 | 2.67 | 2.47 |
-| read_access at 70 C (ns) | 5 max | 2.05 | 3.03 | 1.54 | 2.51 | 2.54 |
-| read_qsnm at 1.62 V (mV) | 120 min | 221.8 | 255.8 | 180.6 | 162.9 | 269.5 |
-| retention_qsnm on 0.38 V (mV) | 80 min | 146.7 | 145.6 | 133.0 | 96.8 | 98.2 |
-| retention_leakage (nA) | 200 max | 0.058 | 0.045 | 3.22 | 0.003 | 6.57 |
-| VDDH current in retention, outside the row (nA) | | 37 | 0.3 | 4098 | 0.4 | 983 |
-| macro_retention_leakage, all three rails (nA) | 200 max | 37 | 0.3 | 4101 | 0.4 | 989 |
-| VVDD minus VRET before wake (mV) | 10 max | 0.024 | 0.059 | 0.002 | 0.049 | 0.005 |
-| largest parked bitline (mV) | 10 max | 0.001 | 0.000 | 0.091 | 0.000 | 0.046 |
-| VRET peak during entry (mV) | | 401.7 | 381.2 | 422.2 | 381.4 | 381.3 |
-| peak current into VRET during entry (uA) | | 175 | 123 | 218 | 136 | 126 |
+| first_read_after_wake (ns) | 100 max | 61.7 | 62.9 | 61.2 | 62.5 | 62.3 |
+| read_access at 0 C (ns) | 5 max | 2.10 | 3.22 | 1.53 | 2.74 | 2.57 |
+| read_access at 70 C (ns) | 5 max | 2.14 | 3.14 | 1.61 | 2.58 | 2.59 |
+| read_qsnm at 1.62 V (mV), extracted cell | 120 min | 263.1 | 289.7 | 230.8 | 210.7 | 303.6 |
+| retention_qsnm on 0.38 V (mV), extracted cell | 80 min | 146.7 | 145.6 | 133.0 | 97.8 | 98.2 |
+| retention_leakage, array and both switches (nA) | 200 max | 0.060 | 0.038 | 3.04 | 0.051 | 6.53 |
+| VDDH current in retention (nA) | | 0.74 | 0.16 | 9.08 | 0.23 | 3.71 |
+| macro_retention_leakage, all three rails (nA) | 200 max | 0.80 | 0.20 | 12.1 | 0.28 | 10.2 |
+| VVDD minus VRET before wake (mV) | 10 max | 0.028 | 0.062 | 0.002 | 0.051 | 0.003 |
+| largest parked bitline (mV) | 10 max | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| charge through the retention switch at wake (fC) | 100 max | -1.6 | -1.3 | -2.0 | -1.4 | -1.3 |
+| VRET charge at wake, whole macro (pC) | | 1.20 | 0.95 | 1.46 | 0.92 | 1.17 |
+| core_retention_leakage, core alone (nA) | 200 max | 0.060 | 0.0011 | 3.04 | 0.012 | 6.53 |
+
+The VRET charge at wake is the channel charge of the 512 feedback devices,
+whose gates sit on VRET, and it leaves the rail again at entry (design note
+2.3). The retention switch itself passes under 2 fC. The core row comes from
+`signoff run signoff/ulvr_core.toml`.
 
 The second table gives the rows that are judged at the typical corner only.
 
@@ -60,52 +69,61 @@ The second table gives the rows that are judged at the typical corner only.
 |---|---|---|
 | function_typical, bit errors | 0 | 0 |
 | read_mismatch, 30 samples, read errors | 0 | 0 in every sample |
-| retention_qsnm_mismatch, 50 samples on 0.38 V | 40 mV min | 128.9 mV least |
-| retention_qsnm_300mv (stretch) | 40 mV min | 107.7 mV |
-| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.229 mW (4.59 pJ a cycle) |
+| retention_qsnm_mismatch, 50 samples on 0.38 V, extracted cell | 40 mV min | 126.1 mV least |
+| retention_qsnm_300mv (stretch), extracted cell | 40 mV min | 107.7 mV |
+| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.211 mW |
 | model_leakage_agreement | 20 % max | not built |
 | sequencer bench, reset, route and slack rows | | not built |
 
-The retention leakage row covers the array and both switches. The periphery
-stays on VDDH in retention in this cut, and its current (3.4 to 4.1 uA at
-ff_hot, depending on the power-up state of the output latches, which the
-leakage bench never reads) is far above the 200 nA that the specification sets for the whole macro. The
-project's own row macro_retention_leakage holds the sum of all three rails to
-that figure, and it stands in the pending list with the other open items of
-section 4.
+With CLK left running at 50 MHz through retention, the clock-gate cells keep
+the register and control clocks still and the whole macro draws 3.87 uA at
+ff_hot (`make clockrun`, extracted core, before the access devices were
+lengthened). The 200 nA figures hold with CLK stopped.
 
 ## 2 Building and testing
 
 Two commands do all the set-up and work on a machine of the project's kind
-(SKY130 under `PDK_ROOT`, ngspice, xschem, Yosys, Icarus Verilog and signoff on
-the path):
+(SKY130 under `PDK_ROOT`, ngspice, xschem, Magic, Yosys, Icarus Verilog and
+signoff on the path):
 
 ```
-make          # netlists and synthesises everything, then runs the retention bench at tt
+make          # netlists, synthesises and draws everything, then runs the retention bench at tt
 make test     # the pytest tests, then signoff run on every configuration in signoff/
 ```
 
 Both install the Python packages of `requirements.txt` first. `.ci/run`
 installs the system packages that it needs and calls `make test`.
 `make sim BENCH=qsnm_ret CORNER=fs_hot` runs one bench at one corner, and
-`make nosink` runs the retention bench at ff_hot with a VRET source that
-cannot sink current (outside CI, 0 bit errors in its last run).
+`make pictures` redraws the layout plots in doc/. These records run outside
+CI, and their last results are in the design notes:
+
+| target | what it runs |
+|---|---|
+| `make nosink` | retention bench at ff_hot with a VRET source that cannot sink current |
+| `make clockrun` | leakage bench at ff_hot with CLK running at 50 MHz through retention (note 5.7) |
+| `make cellmode` | the cell benches on the landed cell and its feedback variants (note 1.2) |
+| `make pullup` | the cell with pfet_01v8_lvt pull-ups at ff_hot and fs_hot (note 1.1) |
+| `make crossings` | the short block benches at the crossings of the ranges (section 7) |
 
 ## 3 Sign-off
 
 The project needs `signoff`, the sign-off command of this machine kind. It
-judges the configuration `signoff/ulvr16x16.toml`, which includes the locked
-limits `signoff/ulvr16x16.limits.toml`. Only a run whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending` with its reason.
+judges three configurations. `signoff/ulvr16x16.toml` includes the locked
+limits `signoff/ulvr16x16.limits.toml` and holds every bench and row of the
+macro, with the drawn cell and core given their layouts so that they are
+simulated extracted. `signoff/ulvr_cell.toml` and `signoff/ulvr_core.toml`
+check the drawn cell and core alone (DRC, LVS, extraction and one short row
+each). Only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending` with its reason.
 
 ## 4 Open items
 
 Every row that is not met yet, and every part not built yet, stands in
-`signoff/pending` with its reason. In short: the layout of the cell and core
-and their extracted rows, the leakage model, the sequencer's own bench and
-flow, the planted faults, the missing hysteresis, the pull-up device, and the
-periphery leakage in retention.
+`signoff/pending` with its reason: the leakage model and its agreement row,
+the sequencer's own bench and flow, the model's and the logic's planted
+faults, the missing hysteresis (shown out of reach with a fixed feedback
+gate) and the pull-up device.
 
 ## 5 CPU time
 
