@@ -242,7 +242,10 @@ macro at ff_hot, against 3412 to 4098 nA before, and 0.30 nA at sf_cold
 note 2.2). Read access at ss_cold rose from 3.05 to 3.21 ns at 0 C and was
 3.13 ns at 70 C (``access``), active power at tt fell from 0.229 to 0.226 mW
 (``active``), and the retention bench at ss_cold still read 0 bit errors with
-the first read 62.9 ns after the wake request (``retention``).
+the first read 62.9 ns after the wake request (``retention``). After the switch
+driver change of note 2.2, on the extracted core, the whole macro draws
+12.1 nA at ff_hot and 10.2 nA at fs_hot, of which VDDH carries 9.1 and
+3.7 nA (``leakage`` in the sign-off run).
 
 3.4 A zero error count carries no spread
 ----------------------------------------

@@ -81,11 +81,10 @@ def _start():
     return cycles
 
 
-def _write_checkerboard(cycles, request=True):
+def _write_checkerboard(cycles):
     # the last write shares its edge with the retention request
     for row in range(WORDS):
-        last = request and row == WORDS - 1
-        cycles.append(Cycle(en=1, we=1, addr=row, data=checkerboard(row), ret=int(last)))
+        cycles.append(Cycle(en=1, we=1, addr=row, data=checkerboard(row), ret=int(row == WORDS - 1)))
 
 
 def _enter(cycles, pins=Cycle(ret=1)):

@@ -29,8 +29,9 @@ into and out of retention.
 
 ## 1 Results
 
-The tables below give the figures of the last whole sign-off run
-(`signoff run -j 5 signoff/ulvr16x16.toml`, as `make test` runs it). The cell
+The tables below give the figures of the last whole sign-off run (`.ci/run`
+in a fresh clone, which calls `make test` and so `signoff run` on each
+configuration in signoff/). The cell
 and the core (array, main header and retention switch) are drawn in Magic and
 judged on their extracted netlists (capacitance only). The QSNM rows run on
 the extracted cell. The macro benches run the extracted core inside the
@@ -71,9 +72,22 @@ The second table gives the rows that are judged at the typical corner only.
 | read_mismatch, 30 samples, read errors | 0 | 0 in every sample |
 | retention_qsnm_mismatch, 50 samples on 0.38 V, extracted cell | 40 mV min | 126.1 mV least |
 | retention_qsnm_300mv (stretch), extracted cell | 40 mV min | 107.7 mV |
+| least bitline split at SAE over the 30 samples (mV) | 120 min | 597 |
 | active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.211 mW |
 | model_leakage_agreement | 20 % max | not built |
 | sequencer bench, reset, route and slack rows | | not built |
+
+The project's own rows repeat both mismatch runs at the worst corners with
+the same seeds.
+
+| row | corner | limit | figure |
+|---|---|---|---|
+| retention_qsnm_mismatch_worst, 50 samples, extracted cell | sf_cold | 40 mV min | 57.2 mV least |
+| retention_qsnm_mismatch_worst, 50 samples, extracted cell | fs_hot | 40 mV min | 80.9 mV least |
+| read_mismatch_worst, 30 samples, read errors | ss_cold | 0 | 0 in every sample |
+| read_mismatch_worst, 30 samples, read errors | sf_cold | 0 | 0 in every sample |
+| read_split, least bitline split at SAE | ss_cold | 120 mV min | 638 mV |
+| read_split, least bitline split at SAE | sf_cold | 120 mV min | 857 mV |
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and control clocks still and the whole macro draws 3.87 uA at
@@ -127,20 +141,29 @@ gate) and the pull-up device.
 
 ## 5 CPU time
 
-Each bench was timed once on one core at the corner named, with the CPU time
-of one run (ngspice and post script). A macro run holds about 3.1 GB, so
-`make signoff` runs at most one macro bench for every 3.6 GB of memory.
+The table gives the CPU time of one run of each bench in the last `.ci/run`
+on eight cores, taken as the time from the start of its ngspice run to its
+last output file (one ngspice thread a run, several runs side by side). The
+macro benches run the extracted core, which made them slower than on the
+schematic (retention 6.4, leakage 5.5 and access 2.8 minutes before). A macro
+run holds about 3.1 GB, so `make signoff` runs at most one macro bench for
+every 3.6 GB of memory.
 
 | bench | runs in a sign-off | CPU time of one run |
 |---|---|---|
-| retention | 5 | 6.4 min (tt), 7.0 min (ss_cold) |
-| leakage | 5 | 5.5 min (tt, sf_cold) |
-| access | 10 | 2.8 min (tt) |
-| active | 1 | 3.6 min (tt) |
-| sense | 30 | 11 s (tt) |
-| qsnm_ret | 56 | 1 s |
-| qsnm_read | 5 | 1 s |
+| retention | 5 | 9.1 min (mean), 9.9 min (longest) |
+| leakage | 5 | 4.2 min (mean), 5.6 min (longest) |
+| access | 10 | 3.9 min |
+| active | 1 | 4.6 min |
+| sense | 90 | 15 s |
+| switch_driver | 5 | 6 s |
+| qsnm_ret | 156 | 0.8 s |
+| qsnm_read | 5 | 0.9 s |
+| ulvr_cell.toml, whole | 1 | about 10 s |
+| ulvr_core.toml, whole | 1 | 3.1 min |
 
-The whole sign-off run took 99 CPU minutes and 17 minutes of wall time on
-eight cores. The last CI run (`.ci/run` in a fresh clone, eight cores) took
-1060 s of wall time.
+The runs of `signoff/ulvr16x16.toml` add up to 135 CPU minutes, over the
+120 CPU minutes budgeted for the whole run, mostly because of the extracted core and
+the 60 sense runs of the worst-corner mismatch rows. The last CI run
+(`.ci/run` in a fresh clone, eight cores) took 1421 s of wall time. On two cores the same work is estimated at about
+70 minutes of wall time, which was not run.
