@@ -2,6 +2,8 @@
 # test_leakage_schedule.py   preset cells and the read before entry
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -66,3 +68,16 @@ def test_missing_output_fails():
     del waves["v(q9)"]
     with pytest.raises(WaveError):
         leakage.read_errors(waves, plan, VDD)
+
+
+def test_core_preset_holds_the_high_stack_node_too():
+    lines = stimulus.preset_lines([(1, 0x0002)], stimulus.CORE_CELL_NODE, "{vret}", stack=True)
+    assert lines[0] == (".ic v(xdut.xarray_xr1c0_qb)={vret} v(xdut.xarray_xr1c0_q)=0"
+                        " v(xdut.xarray_xr1c0_nr)={vret} v(xdut.xarray_xr1c0_nl)=0")
+    assert lines[1] == (".ic v(xdut.xarray_xr1c1_q)={vret} v(xdut.xarray_xr1c1_qb)=0"
+                        " v(xdut.xarray_xr1c1_nl)={vret} v(xdut.xarray_xr1c1_nr)=0")
+
+
+def test_committed_core_preset_matches_its_generator():
+    committed = Path(__file__).parent.parent / "benches" / "core_leakage_ic.inc"
+    assert committed.read_text() == stimulus.core_preset_text()
