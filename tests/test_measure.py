@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from ulvr import edges, leakage, power, stimulus, words
-from ulvr.waves import WaveError, read_wrdata, value_at
+from ulvr.waves import WaveError, integral, read_wrdata, value_at
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -222,9 +222,9 @@ def test_wake_charge_needs_the_whole_window():
 def test_integral_of_a_ramp():
     time = np.linspace(0, 10e-9, 11)
     values = time * 1e6
-    assert words.integral(time, values, 2.5e-9, 7.5e-9) == pytest.approx(25e-12, rel=1e-9)
+    assert integral(time, values, 2.5e-9, 7.5e-9) == pytest.approx(25e-12, rel=1e-9)
     with pytest.raises(WaveError):
-        words.integral(time, values, 7.5e-9, 2.5e-9)
+        integral(time, values, 7.5e-9, 2.5e-9)
 
 
 def test_missing_output_vector_fails():

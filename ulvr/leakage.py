@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from ulvr import stimulus, words
-from ulvr.waves import WaveError, read_wrdata, run_post, value_at, vector
+from ulvr.waves import WaveError, integral, read_wrdata, run_post, value_at, vector
 
 WINDOW = 1e-6           # averaging window
 SETTLED = 0.02          # successive windows agree within 2%
@@ -16,12 +16,7 @@ ENTRY = 2 * stimulus.PERIOD   # from the RETAIN edge until VVDD has left VDDA
 
 
 def window_average(time, values, start, stop):
-    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
-        raise WaveError(f"the run does not cover {start:.4g} to {stop:.4g} s")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    level = np.interp(grid, time, values)
-    return float(np.trapezoid(level, grid) / (stop - start))
+    return integral(time, values, start, stop) / (stop - start)
 
 
 def steady_state(time, rails, start):

@@ -60,6 +60,15 @@ def value_at(time, values, at):
     return float(np.interp(at, time, values))
 
 
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], ends interpolated."""
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise WaveError(f"the run does not cover {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+
 def run_post(main, name):
     """Run a post script's main, turning a bad or missing waveform into exit 1."""
     try:

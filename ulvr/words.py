@@ -9,7 +9,7 @@ import numpy as np
 
 from ulvr import stimulus
 from ulvr.edges import crossing
-from ulvr.waves import WaveError, read_wrdata, run_post, value_at, vector
+from ulvr.waves import WaveError, integral, read_wrdata, run_post, value_at, vector
 
 SAMPLE_AFTER = 15e-9    # Q is sampled this long after the read edge
 VALID = 0.1             # a bit is valid within 10% of its rail
@@ -77,17 +77,6 @@ def entry_figures(waves, plan):
         "vret_peak_mv": float(np.max(vret[entry])) * 1e3,
         "vret_sink_peak_ua": max(float(np.max(sink)), 0.0) * 1e6,
     }
-
-
-def integral(time, values, start, stop):
-    """Trapezoidal integral of values from start to stop, ends interpolated."""
-    if stop <= start:
-        raise WaveError(f"empty window {start:.4g} to {stop:.4g} s")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([value_at(time, values, start)], values[inside],
-                              [value_at(time, values, stop)]))
-    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2))
 
 
 def wake_figures(waves, plan, vdd):
