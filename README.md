@@ -164,7 +164,6 @@ every 3.6 GB of memory.
 
 The runs of `signoff/ulvr16x16.toml` add up to 135 CPU minutes, over the
 120 CPU minutes budgeted for the whole run, mostly because of the extracted core and
-the 60 sense runs of the worst-corner mismatch rows. The last two CI runs
-(`.ci/run` in a fresh clone, eight cores) took 1421 s and 1531 s of wall
-time. On two cores the same work is estimated at about
+the 60 sense runs of the worst-corner mismatch rows. The last CI run
+(`.ci/run` in a fresh clone, eight cores) took 1484 s of wall time. On two cores the same work is estimated at about
 70 minutes of wall time, which was not run.
