@@ -71,9 +71,12 @@ module ulvr_sequencer (
     // ------------------------------------------------------------------------
     // State register
     // ------------------------------------------------------------------------
+    // Reset lands in WAKE, not ACTIVE. A reset in RETAIN then turns the
+    // header on with RDY still low, and RDY rises one edge after release,
+    // once VVDD has settled.
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) state <= ACTIVE;
+        if (!reset_n) state <= WAKE;
         else          state <= next_state;
 
     assign rdy   = state[3];
