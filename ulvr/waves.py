@@ -11,8 +11,11 @@ class WaveError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, first="time"):
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    first names the scale: time for a transient, the swept source for a DC run.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -22,8 +25,11 @@ def read_wrdata(path):
     if not lines:
         raise WaveError(f"{path} is empty")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveError(f"{path} has no header line starting with 'time'")
+    if not names or names[0].lower() != first:
+        raise WaveError(f"{path}: header starts with {names[0] if names else ''!r}, "
+                        f"expected {first!r}")
+    if len({name.lower() for name in names}) != len(names):
+        raise WaveError(f"{path}: repeated column names")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -38,10 +44,10 @@ def read_wrdata(path):
             raise WaveError(f"{path}:{number}: {error}") from error
 
     if len(rows) < 2:
-        raise WaveError(f"{path} holds fewer than two time points")
+        raise WaveError(f"{path} holds fewer than two rows")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
+        raise WaveError(f"{path}: {first} runs backwards")
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: a value is not finite")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
