@@ -12,7 +12,7 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist sequencer layout pictures main nosink clockrun cellmode pullup crossings sim test pytest signoff clean
+.PHONY: all deps netlist sequencer layout pictures plots main nosink clockrun cellmode pullup wells crossings flow sim test pytest signoff clean
 
 all: deps netlist sequencer layout main
 
@@ -20,7 +20,7 @@ all: deps netlist sequencer layout main
 # Tools and packages
 # ----------------------------------------------------------------------------
 
-TOOLS := ngspice xschem yosys iverilog magic signoff
+TOOLS := ngspice xschem yosys iverilog magic openroad sta klayout signoff
 
 deps: build/deps.stamp
 
@@ -80,6 +80,10 @@ pictures: doc/ulvr_cell_layout.png doc/ulvr_core_layout.png
 doc/ulvr_%_layout.png: build/layout/ulvr_%.mag scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ulvr_$*.gds $@
 
+# datasheet plots: retention waveform, butterflies, model leakage against temperature
+plots: deps netlist sequencer layout
+	$(PYTHON) scripts/datasheet_plots.py
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -95,6 +99,10 @@ nosink: deps netlist sequencer layout
 # retention current with CLK left running, at the leakage corner
 clockrun: deps netlist sequencer layout
 	signoff sim $(CONFIG) leakage_clocked --corner ff_hot
+
+# the sequencer through the stock OpenROAD flow, outside signoff
+flow: deps
+	$(PYTHON) -m ulvr.flow
 
 # one bench at one corner: make sim BENCH=qsnm_ret CORNER=fs_hot
 sim: netlist sequencer layout
@@ -123,6 +131,21 @@ pullup: netlist
 	@signoff sim benches/cellmode/variant_lvt_pullup.toml cell_leakage --corner ff_hot,fs_hot \
 	    --out build/cellmode/variant_lvt_pullup -j 2 > build/cellmode/variant_lvt_pullup.log 2>&1; \
 	    status=$$?; cat build/cellmode/variant_lvt_pullup.log; exit $$status
+
+WELL_BENCHES := cell_leakage qsnm_ret
+WELL_CORNERS := ff_hot,fs_hot,tt,ss_cold,sf_cold
+WELL_OUT     := build/cellmode/variant_well_vddh
+
+# pFET wells on VDDH against the landed cell's wells on VVDD, schematic cells
+wells: netlist
+	@mkdir -p $(WELL_OUT)
+	@status=0; \
+	signoff sim benches/cellmode/landed.toml $(WELL_BENCHES) --corner $(WELL_CORNERS) \
+	    --out $(WELL_OUT)/landed -j 2 > $(WELL_OUT)/landed.log 2>&1 || status=1; \
+	cat $(WELL_OUT)/landed.log; \
+	signoff sim benches/cellmode/variant_well_vddh.toml $(WELL_BENCHES) well_leakage --corner $(WELL_CORNERS) \
+	    --out $(WELL_OUT)/well_vddh -j 2 > $(WELL_OUT)/well_vddh.log 2>&1 || status=1; \
+	cat $(WELL_OUT)/well_vddh.log; exit $$status
 
 # short block benches at the crossings of the ranges
 crossings: netlist sequencer layout

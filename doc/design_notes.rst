@@ -12,6 +12,9 @@ is not kept in the project. Figures in section 5 come from the macro benches
 (``retention``, ``leakage``) at the corners named, on the schematic until the
 core was drawn and on the extracted core after it, as each note says. Section
 6 holds the layout, with extracted figures, and section 7 the crossings.
+Section 8 covers the Python model (``model`` bench, extracted cell and core),
+section 9 the sequencer's logic bench and flow, and section 10 the benches
+behind the datasheet plots.
 
 1 Cell
 ======
@@ -528,3 +531,140 @@ sf_hot_1v62_ret42   0            723                 1.91         2.30
 fs_cold_1v62_ret38  0            547                 1.73         2.13
 fs_cold_1v62_ret42  0            547                 1.73         2.13
 ==================  ===========  ==================  ===========  ===========
+
+8 Model
+=======
+
+8.1 The model's header leaked 40% less than the drawn one
+----------------------------------------------------------
+
+The first model took its VDDA current from the header schematic, one
+pfet_01v8_hvt of 20 um in eight fingers (``nf=8``), and missed the drawn core's
+VDDA current by 14 to 26% (26.5% at fs_hot). The drawn header extracts as
+eight devices of 2.5 um, and ngspice gives eight such devices 61% more
+subthreshold current than one device of ``W=20 nf=8`` at fs_hot (41.9 against
+26.1 pA, scratch DC run with both forms side by side, not kept). The
+junction areas are not the cause, since zeroing them changed neither figure
+by more than 1%. The header schematic now holds eight separate 2.5/0.15
+fingers as drawn, LVS of ``signoff/ulvr_core.toml`` still matches, and the
+VDDA error is 0.3 to 5.4% at every corner. The rows ``model_vdda_agreement``
+and ``model_vret_agreement`` now hold each rail to 20%, because the sum of
+magnitudes hides a header slip. With a regular-threshold header the header
+current only displaces VRET current within the VVDD balance, so at sf_cold
+the sum moved by 2% while VDDA moved by a factor of 170 (one ``nf=8``
+regular device in a scratch copy of the schematic).
+
+8.2 The core's current at ss_cold lies at the solver's resolution
+-----------------------------------------------------------------
+
+At ss_cold the whole core draws about 3.5 pA, 14 fA a cell. The core deck
+fed through the bench's 10 ohm and 1 nF gave 2.5 pA in a 4 us run with
+100 ns steps, 3.9 pA in a 40 us run with 500 ns steps, and 1.3 pA as an
+operating point with the same state set by ``.nodeset``. Tighter tolerances
+(``abstol=1e-18`` with ``reltol=1e-6`` or less) sent the operating point
+through gmin stepping and gave 153 pA, and in the one such run whose nodes
+were printed every storage node sat at 0.18 V, so the states were lost. Fed straight from its sources, as
+the block runs are, the core gave 3.0 to 3.3 pA in 4 us and rose to 4.0 pA
+in 40 us. The model's core run therefore takes VDDA and VRET straight from
+their sources, starts every cell at the settled levels of the block cells,
+and judges the last of two 1 us windows. It reads 3.34 pA at ss_cold against
+3.50 pA from the model (4.7% on VRET). The spread of the runs above, about
+30%, is the honest uncertainty of the transistor figure at that corner. Every
+other corner draws at least 33 pA and agrees within 2.1%.
+
+8.3 Block cells settle slower than the core's .ic suggests
+----------------------------------------------------------
+
+The model's cells are held 20 ms before their current is read, because the
+high-side PD1-PD2 node moves on femtoamperes at ss_cold and sf_cold. The two
+last quarter windows agree within 0.02% at every corner. The core run then
+starts at those node levels (``core_initial``), so it needs no long hold of
+its own.
+
+9 Sequencer logic bench and flow
+================================
+
+9.1 Reset in RETAIN skipped WAKE
+--------------------------------
+
+The sequencer reset its state register to ACTIVE, so a reset that arrived in
+RETAIN dropped SLEEP and raised RDY at the same instant. The logic bench
+asserts RSTN 5 ns before an edge in RETAIN with RET held high, and found RDY
+high at the next edge while VVDD was still about 6 ns from settled (7.08 ns
+from SLEEP's fall to 95% at tt, 10.6 ns at ss_cold, ``switch_driver``). An
+access accepted there would be lost. The state register now resets into
+WAKE, which holds RDY low and the park on through reset, turns the header on
+and leaves for ACTIVE one edge after release. The macro benches still read
+the first word on the same edge as before, because the first access follows
+three idle edges after reset (``retention`` at tt: first read 61.6 ns, no
+bit errors).
+
+9.2 The macro model missed its own supply changes
+-------------------------------------------------
+
+The first behavioural model waited inside its VVDD block for the settling
+and floating timers, so it missed changes that came during the wait and
+reported VVDD floating after every entry. Each change now starts its timer
+in a process of its own, tagged with a change count. The VVDD state was also
+first decoded on the header being on, while the driver signal is
+``header_off``, so every active cycle read as overlap. The table now decodes
+``{header_off, reton}``.
+
+9.3 Icarus quirks in the logic bench
+------------------------------------
+
+A 16-bit data value XORed with an ``int`` made a 38-bit right-hand side, and
+the assignment to ``{en, we, a, d}`` dropped the top bits, so EN never rose
+in the refused-write case. The value is now cast to 16 bits. In Icarus 13
+``$isunknown`` on a concatenation returned 1 with every bit known, so the
+benches test each bit against 0 and 1 instead.
+
+9.4 What the logic bench does not see
+-------------------------------------
+
+Skipping WAKE, skipping PARK and releasing the park in WAKE are caught only
+by the bench's checks of the state table. The macro model loses no data in
+those cases at 50 MHz, because the first access edge still comes 40 ns after
+SLEEP falls. Going from PARK straight to RETAIN is not caught at all, because
+SLEEP and RETAIN drive the same three outputs. The model's rule for
+overlapping switches never fires with the present driver, since the driver's
+interlock is modelled. It stays as a guard in case the driver changes.
+
+9.5 Flow
+--------
+
+The router leaves its DRC report empty when routing is clean, so an empty
+report alone could hide a failed step. ``ulvr.flow`` takes the count from the
+report and requires the route log to agree and to record the end of routing.
+Two drivers had no parasitics, the clock tree's dummy load cell and the
+unused LO output of a tie cell, and neither drives a load. The timing script
+counts only unannotated drivers that have a load, and any such driver fails
+the run. The flow works out the synthesis clock period with a pattern that
+takes ``-period $name`` literally, so the constraints set ``clk_period`` to a
+number first. Run from the flow's own folder the flow writes scratch files
+there, so it runs with ``make -f`` from the run folder with WORK_HOME under
+it. Hold repair added eight delay cells for the 0.3 ns output hold and the
+reset synchroniser paths.
+
+10 Datasheet benches
+====================
+
+10.1 A global well net is lost in the QSNM deck
+-----------------------------------------------
+
+The VDDH-well variant first tied its pFET bodies to a ``.global vddh`` net.
+``ulvr.qsnm`` copies only the ``.subckt`` into its own deck, so the line was
+lost and the wells would have floated with no error. The variant now feeds
+its wells from a source inside the cell at the corner's VDDH against VSS,
+which reaches both ``cell_leakage`` and the QSNM deck. The source's current
+is not part of the rail current of ``cell_leakage``, so ``well_leakage.sp``
+reads it by its flattened name.
+
+10.2 The retention bench did not save CLK and RDY
+-------------------------------------------------
+
+The readout of the retention bench wrote the outputs, RET, VRET and VVDD
+only, and the plot script stopped with the missing columns named. CLK and RDY
+are now saved and written as well. ``ulvr.words`` reads its vectors by name,
+so its figures are unchanged.
+

@@ -88,7 +88,9 @@ failing case, its severity, the fix and the covering test or run.
      - The model counts the header current twice.
      - medium
      - The model keeps the current balance of VVDD and compares each rail.
-     - model bench, not built yet (pending).
+     - ``model`` bench prints the model and the drawn core for VDDA, VRET
+       and their sum at every corner, held by ``model_leakage_agreement``,
+       ``model_vdda_agreement`` and ``model_vret_agreement``.
    * - S1
      - The retention switch never turns on, VVDD floats near VDDH on its
        own charge, and every retention row still passes.
@@ -184,3 +186,38 @@ failing case, its severity, the fix and the covering test or run.
        ``switch_off_before_header``. The planted fault
        ``tests/faults/wake_detector_on_retonb.patch`` fails
        ``switch_vvdd_wake``.
+   * - R18
+     - A reset in RETAIN sent the sequencer straight to ACTIVE, so RDY rose
+       with SLEEP's fall and the next edge could take an access into a VVDD
+       still 6 ns from settled at tt.
+     - high
+     - The state register resets into WAKE, so RDY stays low through reset
+       and rises one edge after release (design note 9.1).
+     - logic bench (``logic.bench_failures``) asserts RSTN in RETAIN with
+       RET held and counts every edge with RDY high and VVDD unsettled.
+   * - R19
+     - The header schematic (one device, ``nf=8``) leaked up to 40% less
+       than the drawn fingers, so the model's VDDA current was off by 26%
+       at fs_hot.
+     - medium
+     - Eight separate 2.5/0.15 fingers in the schematic, as drawn (design
+       note 8.1).
+     - ``model_vdda_agreement`` at every corner, and LVS of
+       ``signoff/ulvr_core.toml``.
+   * - R20
+     - A header of the wrong threshold moves VDDA by more than a factor of
+       100 at sf_cold while the sum of magnitudes moves by 2%, because the
+       header current only displaces VRET current in the VVDD balance.
+     - medium
+     - Each rail of the model is held to 20% of the drawn core.
+     - planted fault ``tests/faults/header_regular_vt.patch`` fails
+       ``model_vdda_agreement`` at every corner.
+   * - R21
+     - At ss_cold the drawn core draws about 3.5 pA, and its figure moved
+       from 1.3 to 4.0 pA with the feed, the time step and the analysis.
+     - low
+     - The model's core run takes its rails straight from their sources and
+       starts from the block cells' settled levels. The spread is recorded
+       as the uncertainty of the transistor figure there (design note 8.2).
+     - ``model`` bench prints ``core_vret_na`` with the check of two
+       successive 1 us windows, and fails when they differ by more than 2%.

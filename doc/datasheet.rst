@@ -1,0 +1,1073 @@
+=====================================================
+ULVR16X16 retention SRAM macro, SKY130, datasheet
+=====================================================
+
+.. sectnum::
+   :depth: 2
+
+Description
+===========
+
+ULVR16X16 is a single-port static memory of 16 words by 16 bits for a SKY130
+microcontroller. Every bit is a ten-transistor ULVR cell built from two
+cross-coupled dual-mode inverters. Each inverter has a pull-up, two pull-downs
+in series and a feedback pFET from its output to the node between the
+pull-downs, with the feedback gate held on the retention rail VRET. When the
+cell runs from VDDH the feedback device is fully on and the cell behaves as a
+plain inverter pair. On the 0.4 V retention rail the feedback device conducts
+only its zero-bias current, holds the stack node near the high output, cuts
+the stack leakage and raises the switching threshold.
+
+The array sits on a virtual rail VVDD. A pFET header feeds VVDD from VDDA
+while the macro is active, and an nfet_01v8 retention switch, whose gate is
+driven to VDDH, feeds it from VRET in retention. The periphery (input
+registers, NAND-NOR row decoder, wordline drivers, precharge and park devices,
+write drivers and one StrongARM sense amplifier per column) stays on VDDH at
+all times. A small sequencer moves the macro in and out of retention on the
+RET pin and reports on RDY when accesses are accepted.
+
+Every figure in this datasheet names the run that made it and whether it comes
+from the schematic, from an extracted layout or from the model. The cell and
+the core (array, header and retention switch) are drawn and extracted with
+capacitance only. The periphery is not drawn, so every macro figure comes from
+the extracted core inside the schematic periphery.
+
+Features
+========
+
+- 256 bits as 16 words of 16 bits, one read or write per clock cycle at
+  50 MHz.
+- Data held on a 0.38 to 0.42 V retention rail with the main array supply
+  switched off.
+- Whole macro leakage in retention of 12.1 nA at ff, 1.98 V, 70 C, against a
+  limit of 200 nA.
+- Read access of 3.22 ns or less from the clock edge at every corner.
+- First read 62.9 ns or less after the wake request.
+- Retention QSNM of 97.8 mV or more on 0.38 V at every corner (extracted
+  cell).
+- No ideal switches. Both power switches are kit devices, sequenced so that
+  they never conduct together.
+- Active power of 0.211 mW at 1.8 V, 50 MHz with reads and writes
+  alternating.
+
+Pins
+====
+
+The pins of the subcircuit ``ulvr16x16`` (``spice/ulvr16x16.spice``) are
+listed below in their netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - type
+     - function
+   * - CLK
+     - input
+     - clock, every input is sampled on the rising edge
+   * - EN
+     - input
+     - access enable
+   * - WE
+     - input
+     - write when high, read when low
+   * - A0 to A3
+     - input
+     - word address
+   * - D0 to D15
+     - input
+     - write data, registered with the address
+   * - Q0 to Q15
+     - output
+     - read data, held until the next read
+   * - RET
+     - input
+     - retention request, sampled on CLK like EN
+   * - RSTN
+     - input
+     - sequencer reset, active low, asserted asynchronously and released on
+       CLK
+   * - RDY
+     - output
+     - high while accesses are accepted
+   * - VDDH
+     - supply
+     - periphery and sequencer, 1.62 to 1.98 V, on in retention
+   * - VDDA
+     - supply
+     - source of the main header at the level of VDDH, a pin of its own so
+       that the array current can be measured
+   * - VRET
+     - supply
+     - retention rail, 0.38 to 0.42 V, also the feedback gate bias
+   * - VSS
+     - ground
+     -
+
+Operating modes
+===============
+
+States
+------
+
+The sequencer spends one clock cycle in each step of entry and wake, so the
+header and the retention switch are never on together. The states are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - state
+     - entered when
+     - what happens
+   * - ACTIVE
+     - RDY is high
+     - reads and writes are accepted
+   * - DRAIN
+     - RET is sampled high
+     - RDY falls, and an access sampled on the same edge completes
+   * - PARK
+     - the next edge
+     - precharge is turned off, bitlines are parked low and wordlines are
+       held low
+   * - SLEEP
+     - the next edge
+     - the switch driver turns the header off, then the retention switch on
+   * - RETAIN
+     - VVDD has fallen to VRET
+     - the data is held, and CLK may stop
+   * - WAKE
+     - RET is sampled low
+     - the retention switch is turned off, then the header on
+   * - ACTIVE
+     - the next edge
+     - the park is released, precharge resumes and RDY rises
+
+Accesses presented while RDY is low are ignored. CLK must run during entry and
+wake. The input registers are held cleared from PARK to WAKE and their clocks
+are gated, so the state in retention does not depend on the pins.
+
+Retention sequence and timing
+-----------------------------
+
+RET changes just after a rising edge of CLK and is sampled at the next one.
+From the wake request the macro passes through WAKE and one ACTIVE cycle, and
+the read presented at the following edge has its data about 2 to 3 ns later.
+VVDD has one cycle to rise before the park is released and two before the
+first wordline. The timing figures are listed below (``retention`` and
+``switch_driver`` benches in the last whole sign-off run, extracted core in
+the schematic periphery).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - parameter
+     - min
+     - max
+     - unit
+   * - clock period, as tested
+     - 20
+     - 20
+     - ns
+   * - rising edges from RET sampled high to SLEEP
+     - 2
+     - 2
+     - edges
+   * - wake request to first correct word at Q
+     -
+     - 62.9
+     - ns
+   * - limit on the figure above (specification)
+     -
+     - 100
+     - ns
+   * - SLEEP falling to VVDD at 95% of VDDA, 3 pF load
+     - 5.5
+     - 10.5
+     - ns
+   * - VVDD minus VRET before wake
+     -
+     - 0.062
+     - mV
+
+The edges of the retention bench at tt show the sequence in figure 1. RET
+rises at 390.6 ns and is sampled at the edge of 410 ns, where RDY falls. Two
+edges later VVDD starts to fall (451.8 ns) and it is within 10 mV of VRET at
+469.2 ns. RET falls at 1490.6 ns and is sampled at 1510 ns. VVDD reaches 95 %
+of VDDA at 1518.7 ns, RDY rises at 1530.4 ns, and the first word is correct
+at Q 61.7 ns after RET fell (``retention`` at tt, extracted core in the
+schematic periphery, run by ``make plots``).
+
+Retention charge
+----------------
+
+A retention cycle moves charge on VRET twice. At wake, 0.92 to 1.46 pC
+leaves VRET for the macro (0.92 pC at sf_cold, 1.46 pC at ff_hot), and the
+same charge returns at entry. It is the inversion charge of the 512 feedback
+devices, whose gates sit on VRET, about 4.8 fC a cell (design note 2.3). The
+retention switch itself passes less than 2 fC at wake. At entry, VVDD first
+falls through the array towards VRET with both switches off, so only the
+last part of its charge reaches VRET. With a VRET source that cannot sink
+current, VRET stayed at 420.0 mV at ff_hot and the checkerboard read back
+without errors (``make nosink``, schematic). The retention bench feeds VRET
+through 10 ohm with 1 nF of decoupling, and VRET peaked at 422.2 mV at ff_hot
+on 0.42 V (design review R3).
+
+Electrical characteristics
+==========================
+
+Corners
+-------
+
+The macro is judged at the five corners below, with the limits of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - process
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - VDDH, VDDA (V)
+     - 1.80
+     - 1.62
+     - 1.98
+     - 1.62
+     - 1.62
+   * - VRET (V)
+     - 0.40
+     - 0.38
+     - 0.42
+     - 0.38
+     - 0.38
+   * - temperature (C)
+     - 27
+     - 0
+     - 70
+     - 0
+     - 70
+
+Results at every corner
+-----------------------
+
+The table below gives each row of the specification and of the project at
+every corner, from the last whole sign-off run (``.ci/run``, which runs
+``signoff run`` on every configuration). The QSNM rows run on the extracted
+cell. The other rows run the macro with the extracted core in the schematic
+periphery.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 11 11 11 11 12
+
+   * - row (unit)
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - checkerboard bit errors after 1 us retention
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first read after wake (ns)
+     - 100 max
+     - 61.7
+     - 62.9
+     - 61.2
+     - 62.5
+     - 62.3
+   * - read access at 0 C (ns)
+     - 5 max
+     - 2.10
+     - 3.22
+     - 1.53
+     - 2.74
+     - 2.57
+   * - read access at 70 C (ns)
+     - 5 max
+     - 2.14
+     - 3.14
+     - 1.61
+     - 2.58
+     - 2.59
+   * - read QSNM at 1.62 V, extracted cell (mV)
+     - 120 min
+     - 263.1
+     - 289.7
+     - 230.8
+     - 210.7
+     - 303.6
+   * - retention QSNM on 0.38 V, extracted cell (mV)
+     - 80 min
+     - 146.7
+     - 145.6
+     - 133.0
+     - 97.8
+     - 98.2
+   * - array and both switches in retention (nA)
+     - 200 max
+     - 0.060
+     - 0.038
+     - 3.04
+     - 0.051
+     - 6.53
+   * - VDDH current in retention (nA)
+     -
+     - 0.74
+     - 0.16
+     - 9.08
+     - 0.23
+     - 3.71
+   * - whole macro in retention, three rails (nA)
+     - 200 max
+     - 0.80
+     - 0.20
+     - 12.1
+     - 0.28
+     - 10.2
+   * - core alone in retention, ``signoff/ulvr_core.toml`` (nA)
+     - 200 max
+     - 0.060
+     - 0.0011
+     - 3.04
+     - 0.012
+     - 6.53
+   * - VVDD minus VRET before wake (mV)
+     - 10 max
+     - 0.028
+     - 0.062
+     - 0.002
+     - 0.051
+     - 0.003
+   * - largest parked bitline (mV)
+     - 10 max
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - charge through the retention switch at wake (fC)
+     - 100 max
+     - -1.6
+     - -1.3
+     - -2.0
+     - -1.4
+     - -1.3
+   * - VRET charge at wake, whole macro (pC)
+     -
+     - 1.20
+     - 0.95
+     - 1.46
+     - 0.92
+     - 1.17
+
+The rows that are judged at the typical corner alone are given below, from
+the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - row
+     - limit
+     - result
+   * - write, 1 us retention and read at tt, bit errors
+     - 0
+     - 0
+   * - retention QSNM on 0.30 V, extracted cell (stretch)
+     - 40 mV min
+     - 107.7 mV
+   * - active power at 1.8 V, 50 MHz
+     - 0.8 mW max
+     - 0.211 mW
+
+Retention leakage by block
+--------------------------
+
+The retention leakage is judged at ff_hot, where it is largest. The sign-off
+run gives the split by rail below, with CLK stopped, alongside the budget
+that each part was designed to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - part
+     - rails
+     - budget (nA)
+     - ff_hot (nA)
+   * - array, header and retention switch, extracted
+     - VDDA, VRET
+     - 40
+     - 3.04
+   * - custom periphery and switch driver
+     - VDDH
+     - 60
+     - 9.08 with the standard cells
+   * - standard cells (registers, timing control, sequencer)
+     - VDDH
+     - 60
+     -
+   * - reserve
+     -
+     - 40
+     -
+   * - whole macro
+     - all three
+     - 200
+     - 12.1
+
+The VDDH current is measured as one figure and is not split between the
+custom periphery and the standard cells. On its own bench the switch driver
+draws 0.089 nA at ff_hot (design note 2.2). At fs_hot the array carries more
+than at ff_hot (6.53 nA) because the pull-ups are fast there, while VDDH
+carries 3.71 nA.
+
+With CLK left running at 50 MHz through retention, the clock-gate cells keep
+the register and timing clocks still and the macro draws 3870 nA at ff_hot,
+3867 nA of it on VDDH (``make clockrun``, extracted core before the access
+devices were lengthened). That current is the sequencer's flip-flops, the
+clock-gate latches and the load of the clock pin. The 200 nA limit applies with CLK stopped.
+
+Noise margins
+-------------
+
+QSNM is the largest pair of equal, opposing noise voltages in series with the
+two inverter inputs that the stored state survives, found with a ramp slow
+enough that halving its rate changes the result by 0.05 mV or less. The
+retention figures below use a 0.38 V rail for both the cell and the feedback
+gates, and the read figures use 1.62 V with the wordline on and both
+bitlines precharged (``qsnm_ret`` and ``qsnm_read``, extracted cell, last
+whole sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - QSNM (mV)
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - retention, 0.38 V
+     - 80
+     - 146.7
+     - 145.6
+     - 133.0
+     - 97.8
+     - 98.2
+   * - read, 1.62 V
+     - 120
+     - 263.1
+     - 289.7
+     - 230.8
+     - 210.7
+     - 303.6
+
+The butterfly curves of figures 2 and 3 show the same cell in both modes.
+
+Access and wake timing
+----------------------
+
+Read access runs from the rising edge of CLK to latched data at Q with a
+10 fF load on each output. The slowest figures are 3.22 ns at ss_cold, 0 C,
+and 3.14 ns at 70 C (``access``, extracted core). The sense enable follows
+the wordline through a delay chain that starts from the wordline enable,
+and the least bitline split at the sense enable is 597 mV at tt over 30
+mismatch samples. The wake figures are in the timing table of the sequence
+section.
+
+Active power
+------------
+
+With reads and writes alternating at 50 MHz, 1.8 V, the macro draws
+0.211 mW at tt, or 4.2 pJ a cycle (``active``, extracted core, last whole
+sign-off run). The limit is 0.8 mW.
+
+Mismatch
+--------
+
+Mismatch runs use fixed seeds, so every figure can be repeated. The
+specification's runs are made at tt, and the project repeats them with the
+same seeds at the corners where the nominal figure is worst. The results are
+given below (last whole sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 10 14 18
+
+   * - run
+     - corner
+     - samples
+     - limit
+     - result
+   * - retention QSNM on 0.38 V, extracted cell
+     - tt
+     - 50
+     - 40 mV min
+     - 126.1 mV least
+   * - retention QSNM on 0.38 V, extracted cell
+     - sf_cold
+     - 50
+     - 40 mV min
+     - 57.2 mV least
+   * - retention QSNM on 0.38 V, extracted cell
+     - fs_hot
+     - 50
+     - 40 mV min
+     - 80.9 mV least
+   * - column read errors at the macro's sense timing
+     - tt
+     - 30
+     - 0
+     - 0 in every sample
+   * - column read errors at the macro's sense timing
+     - ss_cold
+     - 30
+     - 0
+     - 0 in every sample
+   * - column read errors at the macro's sense timing
+     - sf_cold
+     - 30
+     - 0
+     - 0 in every sample
+   * - least bitline split at the sense enable
+     - tt
+     - 30
+     - 120 mV min
+     - 597 mV
+   * - least bitline split at the sense enable
+     - ss_cold
+     - 30
+     - 120 mV min
+     - 638 mV
+   * - least bitline split at the sense enable
+     - sf_cold
+     - 30
+     - 120 mV min
+     - 857 mV
+
+The column bench holds one column of 16 cells with its precharge, write driver
+and sense amplifier, with mismatch on the cells and the sense amplifier. At
+sf_cold the weakest retention sample holds its two states with 97.0 and
+57.2 mV, so the tail comes from the imbalance between the two halves.
+
+Operation at the crossings
+==========================
+
+Each block's shortest bench was also run once at the crossings of the
+supply, temperature and process ranges that the five corners do not cover
+(``make crossings``, outside CI, drawn cell extracted and everything else
+schematic). Slow process was taken cold at 1.98 V, fast process hot at
+1.62 V, sf hot and fs cold at 1.62 V, each with VRET at 0.38 and 0.42 V. Every
+block worked and every row that these benches carry was met. The extreme
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - least or worst
+     - crossing
+   * - retention QSNM on VRET
+     - 112.8 mV
+     - fs cold, 1.62 V, VRET 0.38 V
+   * - read QSNM
+     - 198.5 mV
+     - sf hot, 1.62 V
+   * - CLK to Q in the column bench
+     - 2.30 ns
+     - sf hot, 1.62 V
+   * - least bitline split at the sense enable
+     - 547 mV
+     - fs cold, 1.62 V
+   * - SLEEP falling to VVDD at 95% of VDDA
+     - 9.10 ns
+     - sf hot, 1.62 V, VRET 0.38 V
+
+The read QSNM at sf hot lies below the 210.7 mV of sf_cold, so the worst read
+corner is outside the locked set. It still meets the 120 mV row by 78 mV.
+
+Changes from the 45 nm design
+=============================
+
+The cell and the switches were carried over from a 45 nm bulk design. The
+table below lists what changed in the move to SKY130, and the subsections
+give the reason for each change with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 42
+
+   * - item
+     - 45 nm design
+     - this macro
+   * - pull-ups
+     - regular threshold
+     - pfet_01v8 0.42/0.25, regular threshold, body on VVDD
+   * - pFET wells of the cell
+     - on VDDH, reverse biased in retention
+     - on VVDD, no bias in retention
+   * - power switches
+     - two header switches, from VDDH and from the low rail
+     - pFET header from VDDA and nfet_01v8 switch from VRET, gate driven to
+       VDDH
+   * - retention rail
+     - 0.3 V
+     - 0.4 V
+   * - feedback mode
+     - Schmitt-trigger mode in retention
+     - fixed gate on VRET, raised threshold without hysteresis
+   * - access devices
+     - minimum length
+     - nfet_01v8 0.42/0.35
+
+Pull-up device
+--------------
+
+The specification names pfet_01v8_lvt at L 0.35 um for the pull-ups. The
+pull-ups are regular pfet_01v8 of 0.42/0.25 instead, which departs from the
+specification. With zero gate bias an lvt pull-up leaks 79 nA at ff_hot and
+196 nA at fs_hot, while the nfet_01v8 pull-down of the other side carries
+only 0.8 to 1.6 nA with 0.38 V on its gate, so the cell cannot hold a state.
+With lvt pull-ups the cell keeps no state on 0.38 V or 0.42 V at ff_hot and
+fs_hot, and 256 cells draw 6853 nA at ff_hot and 2256 nA at fs_hot on 0.42 V,
+against 3.1 and 6.7 nA for the landed cell (``make pullup``, schematic,
+design note 1.1). The 45 nm design also used the regular threshold for its
+pull-ups. The feedback devices keep pfet_01v8_lvt 1.0/0.35.
+
+Wells
+-----
+
+The 45 nm design tied the cell's pFET n-wells to VDDH, so they were reverse
+biased in retention. This macro ties them to VVDD, as the specification
+requires. The two ties were compared with the well bench (``make wells``),
+which runs ``cell_leakage`` and ``qsnm_ret`` on the landed cell and on a
+variant whose pull-up and feedback bodies sit on the corner's VDDH
+(``benches/cellmode/ulvr_cell_well_vddh.spice``), both schematic. The leakage
+is taken on 0.42 V with Q high and the bitlines parked, and for the VDDH tie
+it adds the well current that VDDH supplies (``well_leakage``). The results
+are given below. The n-well to substrate diode is in neither the schematic
+nor the extracted netlists, so its current is missing from both columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 15 15 15 15 13 13
+
+   * - corner
+     - wells on VVDD, cell (pA)
+     - wells on VVDD, 256 cells (nA)
+     - wells on VDDH, cell (pA)
+     - wells on VDDH, 256 cells (nA)
+     - QSNM, VVDD (mV)
+     - QSNM, VDDH (mV)
+   * - ff_hot
+     - 12.1
+     - 3.11
+     - 5.15
+     - 1.32
+     - 132.9
+     - 62.7
+   * - fs_hot
+     - 26.3
+     - 6.74
+     - 1.24
+     - 0.317
+     - 98.2
+     - 132.4
+   * - tt
+     - 0.241
+     - 0.0617
+     - 0.192
+     - 0.0492
+     - 146.7
+     - 48.7
+   * - ss_cold
+     - 0.0144
+     - 0.0037
+     - 0.0143
+     - 0.0037
+     - 145.5
+     - 44.6
+   * - sf_cold
+     - 0.131
+     - 0.0335
+     - state lost
+     - state lost
+     - 97.9
+     - no state
+
+Reverse bias cuts the leakage of the array by a factor of 2.4 at ff_hot and
+21 at fs_hot, but it raises the pFET thresholds so far that the pull-ups and
+feedback devices lose to the pull-downs on 0.38 V. Only at fs_hot, where the
+pFETs are fast, does the bias balance the cell and raise its QSNM. The retention QSNM falls
+below the 80 mV row at ff_hot, tt and ss_cold, and at sf_cold the cell is not
+bistable (a 108 mV split on 0.42 V, and ``qsnm_ret`` cannot set a state).
+Over 50 mismatch samples the least retention QSNM with the VDDH tie is
+5.5 mV at ss_cold and 7.3 mV at tt, against 62.9 mV at sf_cold for the VVDD
+tie (schematic). With the VVDD tie the array draws at most 6.7 nA, about
+3 % of the 200 nA limit, so the VVDD tie is kept.
+
+Power switches
+--------------
+
+The 45 nm design fed the cells through two pFET headers. On 0.4 V a pFET
+header from VRET with its gate at 0 V would have only 0.4 V of gate drive.
+The retention switch is therefore an nfet_01v8 of 2.0/0.15 whose gate is
+driven to VDDH, which gives it about 1.4 V of drive. The main header is a
+pfet_01v8_hvt of 20 um in its own n-well on VDDA. The switch driver turns the
+header off before the retention switch turns on and turns the retention
+switch off before the header turns on. The header gate is within 3.0 mV of
+VDDH when RETON starts to rise, and the retention switch passes less than
+2 fC at wake at every corner (``switch_driver``, schematic, design note 2.3).
+
+Retention rail
+--------------
+
+The 45 nm design retained on 0.3 V. SKY130's higher thresholds and wider
+spread leave less margin there, so this macro retains on 0.4 V with a range
+of 0.38 to 0.42 V. On 0.30 V the extracted cell still keeps 107.7 mV of
+retention QSNM at tt (stretch row, last whole sign-off run), and the
+schematic cell keeps 48.6 mV at sf_cold and 59.1 mV at fs_hot on 0.30 V
+(``make wells``, landed cell).
+
+Feedback mode
+-------------
+
+The specification describes the cell as falling into a Schmitt-trigger mode
+as its supply drops. With the feedback gate fixed on VRET, the feedback
+device only raises the switching threshold in retention and gives no
+hysteresis. Every device of a half cell has its gate on the input or on a
+rail, so the Jacobian of the two free nodes is column diagonally dominant and
+the transfer curve cannot fold (design note 1.2). The transfer-curve bench
+finds at most 0.011 mV of hysteresis at 0.38 V and 0.013 mV at 1.62 V on the
+landed cell, and the same order with the feedback gate on VSS or on the
+output (``make cellmode``, schematic). A cell with an added Schmitt nFET
+shows 27.0 and 96.9 mV, so the bench does find hysteresis where it exists.
+The landed cell's feedback device lifts the worst retention QSNM at fs_hot
+from 82.3 to 98.2 mV. The Schmitt-trigger mode stays listed as out of reach
+with the specification's fixed gate bias.
+
+Access devices
+--------------
+
+The access devices were lengthened to 0.42/0.35. In retention they leak
+from the high storage node into the parked bitline, and with 0.42/0.25 one
+of 50 mismatch samples at sf_cold fell to 18.4 mV of retention QSNM. At
+L 0.35 that sample keeps 46.7 mV, and the least of the 50 is 57.2 mV
+(``qsnm_ret``, extracted cell, design note 6.5).
+
+Figures
+=======
+
+Retention sequence
+------------------
+
+Figure 1 shows the retention bench at tt. A checkerboard is written, RET is
+raised, VVDD falls to VRET, and after 1 us of hold RET falls, RDY rises and
+every word is read back. Q0 is shown. The hold is cut from the time axis.
+
+.. figure:: retention_waveform.png
+   :width: 100%
+
+   Figure 1. Retention sequence at tt, extracted core in the schematic
+   periphery (``signoff sim signoff/ulvr16x16.toml retention --corner tt``).
+
+Butterfly curves
+----------------
+
+Figures 2 and 3 show the two half-cell transfer curves of the extracted cell,
+one of them mirrored, at tt and at sf_cold where both QSNM figures are
+least. Each curve is found by forcing one storage node of a cell and reading
+the other, with gmin at 1e-15 (``benches/butterfly.sp``, run by
+``make plots``).
+
+.. figure:: butterfly_retention.png
+   :width: 50%
+
+   Figure 2. Retention, cell rail and feedback gates on 0.38 V, bitlines
+   parked, extracted cell.
+
+.. figure:: butterfly_read.png
+   :width: 50%
+
+   Figure 3. Read at 1.62 V, wordline on, bitlines precharged, extracted
+   cell.
+
+Layout
+------
+
+The cell measures 7.00 by 2.535 um. The p chains of both halves share a
+central n-well on VVDD, and rows and columns are mirrored so that neighbours
+share contacts, taps and wells. The core places 16 by 16 cells inside a ring
+of dummy poly, with the header and the retention switch along the top edge.
+
+.. figure:: ulvr_cell_layout.png
+   :width: 60%
+
+   Figure 4. ULVR cell as drawn in Magic (``make pictures``).
+
+.. figure:: ulvr_core_layout.png
+   :width: 100%
+
+   Figure 5. Core with the array, the header and the retention switch
+   (``make pictures``).
+
+Leakage against temperature
+---------------------------
+
+.. figure:: leakage_temperature.png
+   :width: 100%
+
+   Figure 6. Retention leakage of the array and both switches from 0 to
+   70 C at the process and rails of each corner, from the model
+   (``model_temperature`` bench, run by ``make plots``).
+
+Leakage model
+=============
+
+The Python model (``ulvr/model.py``, bench ``model``) computes the retention
+leakage of the array and both switches from the current balance of VVDD. VDDA
+supplies the off current of the header. VVDD loses the cells' current and the
+retention switch's own junction current, and VRET supplies what the header
+does not. The block currents come from runs at the same corner of the
+extracted cell (one cell in each state, held 20 ms), the header and the
+retention switch. The model is compared with the drawn core in retention,
+simulated at the same corner from the settled levels of the block cells. The
+figures below come from the ``model`` bench (``signoff sim
+signoff/ulvr16x16.toml model``, every corner). Model figures are marked
+model, and the reference is the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - one cell from VVDD, model (fA)
+     - 236
+     - 13.9
+     - 11885
+     - 128
+     - 25511
+   * - header off current from VDDA, model (pA)
+     - 0.392
+     - 0.062
+     - 31.1
+     - 0.061
+     - 33.6
+   * - VDDA, model / extracted core (pA)
+     - 0.392 / 0.379
+     - 0.062 / 0.062
+     - 31.1 / 29.5
+     - 0.061 / 0.061
+     - 33.6 / 32.0
+   * - VRET, model / extracted core (nA)
+     - 0.0601 / 0.0605
+     - 0.00350 / 0.00334
+     - 3.012 / 3.013
+     - 0.0327 / 0.0334
+     - 6.498 / 6.499
+   * - sum of both rails, model / extracted core (nA)
+     - 0.0605 / 0.0609
+     - 0.00356 / 0.00341
+     - 3.043 / 3.043
+     - 0.0328 / 0.0335
+     - 6.531 / 6.531
+   * - error of the sum (%)
+     - 0.62
+     - 4.6
+     - 0.004
+     - 2.1
+     - 0.006
+   * - error on VDDA and on VRET (%)
+     - 3.5, 0.64
+     - 0.29, 4.7
+     - 5.4, 0.05
+     - 0.70, 2.1
+     - 5.0, 0.02
+
+The specification allows 20% on the sum, and the project holds each rail to
+20% as well, because a header of the wrong threshold moves VDDA by two orders
+while the sum barely moves. At ss_cold the core draws about 3.4 pA, and the
+transistor figure there moved by about 30% with the time step and the
+analysis (design note 8.2).
+
+The model also gives the static noise margin from the two half-cell transfer
+curves of the extracted cell (the largest square in the smaller lobe of the
+butterfly) and the read access as the sum of its stages. The stages come from
+a read slice that holds the whole periphery with row 0 and column 0 of
+extracted cells: clock to wordline, clock to sense enable and sense enable to
+output. The bitline split time is the bitline capacitance (from a current
+probe on an idle column) times the 120 mV split that the sense rows accept,
+over the read current of one cell. The sense enable waits for its delay chain
+or for the split, whichever is later. The margins and access times below are
+model figures at each corner's own temperature, next to the benches of the
+last whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - retention QSNM on 0.38 V, model / ``qsnm_ret`` (mV)
+     - 146.7 / 146.7
+     - 145.5 / 145.6
+     - 133.0 / 133.0
+     - 97.8 / 97.8
+     - 98.1 / 98.2
+   * - read QSNM at 1.62 V, model / ``qsnm_read`` (mV)
+     - 262.5 / 263.1
+     - 289.1 / 289.7
+     - 230.4 / 230.8
+     - 210.2 / 210.7
+     - 303.6 / 303.6
+   * - cell read current, model (uA)
+     - 65.7
+     - 45.5
+     - 84.5
+     - 60.6
+     - 39.5
+   * - bitline capacitance, model (fF)
+     - 18.9
+     - 19.1
+     - 19.5
+     - 19.2
+     - 19.8
+   * - bitline split time for 120 mV, model (ps)
+     - 35
+     - 50
+     - 28
+     - 38
+     - 60
+   * - sense enable margin over the split, model (ns)
+     - 0.53
+     - 0.84
+     - 0.41
+     - 0.78
+     - 0.63
+   * - read access, model (ns)
+     - 1.98
+     - 3.10
+     - 1.51
+     - 2.63
+     - 2.48
+
+The sense enable comes later than the 120 mV split at every corner, so the
+modelled access is set by the delay chain and equals the slice's own clock
+to output. The macro's ``access`` bench at 0 C and 70 C is given in the table
+of results. Leakage from 0 to 70 C (figure 6) is a record too long for CI and
+comes from the model alone: its block runs repeat at each temperature with the
+process and rails of the corner (``model_temperature``). At ff_hot the model
+gives 0.019 nA at 0 C and 3.04 nA at 70 C.
+
+Sequencer logic
+===============
+
+The sequencer (``rtl/ulvr_sequencer.sv``) runs in Icarus inside a behavioural
+model of the macro (``benches/logic/ulvr_macro_model.sv``) that holds a 16 by
+16 memory and follows the switch driver with delays taken from the
+``switch_driver`` bench at tt. The model loses its data when the header and
+the retention switch conduct together, when VVDD floats for more than 1 us,
+and when an accepted access meets parked bitlines or an unsettled VVDD. The
+self-checking bench walks power-up, entry, 1 us of retention with the clock
+stopped, wake and read-back, RET dropped in DRAIN, PARK and SLEEP,
+back-to-back requests, accesses on the RET edge, writes attempted while RDY
+is low, and RET held through reset from ACTIVE and from RETAIN. A reset test
+drives RSTN with the clock running and RET at both levels and counts every
+unknown output. The figures below come from the ``logic`` bench
+(``python3 -m ulvr.logic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - figure
+     - limit
+     - result
+   * - bench failures
+     - 0
+     - 0 in 426 checks
+   * - outputs unknown after reset
+     - 0
+     - 0
+   * - bench failures with DRAIN skipped on entry (planted fault)
+     -
+     - 92
+
+Reset puts the sequencer in WAKE, so RDY stays low through reset and rises
+one edge after its release (design note 9.1).
+
+Physical flow
+=============
+
+The sequencer was taken through the stock OpenROAD flow on sky130hd by
+``python3 -m ulvr.flow`` (bench ``flow``): synthesis with the flow's slang
+front end, a 60 by 60 um die, clock tree, timing repair at the slow and fast
+corners together, and detailed routing. Timing is then read one corner at a
+time by OpenSTA on the final netlist with the flow's extracted parasitics,
+with a 5% derate on cell and net delays, early and late, and the clock at
+50 MHz. The kit has no Liberty view inside 0 to 70 C, so the slow corner uses
+ss at -40 C and 1.60 V and the fast corner ff at -40 C and 1.95 V, which gave
+less slack than the 100 C views. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - slow (ss, 1.60 V)
+     - fast (ff, 1.95 V)
+   * - setup slack (ns)
+     - 13.23
+     - 14.95
+   * - hold slack (ns)
+     - 0.639
+     - 0.155
+   * - route violations
+     - 0
+     - 0
+
+The routed block holds 45 cells (6 flip-flops, 11 gates, 4 clock buffers,
+8 hold buffers and 16 taps) in 1506 um2 of core, and the flow's own KLayout
+DRC of the final GDS finds no marker.
+
+Status
+======
+
+The macro meets every binding row of the specification at every corner. Two
+items stay open in ``signoff/pending``. The Schmitt-trigger mode is out of
+reach with the specification's fixed feedback gate, shown by analysis and
+three recorded attempts (section on feedback mode). The pull-ups are
+pfet_01v8 and not the specification's pfet_01v8_lvt, with the reason and runs
+in the section on the pull-up device.
