@@ -39,15 +39,15 @@ Features
   50 MHz.
 - Data held on a 0.38 to 0.42 V retention rail with the main array supply
   switched off.
-- Whole macro leakage in retention of 12.1 nA at ff, 1.98 V, 70 C, against a
+- Whole macro leakage in retention of 12.2 nA at ff, 1.98 V, 70 C, against a
   limit of 200 nA.
-- Read access of 3.22 ns or less from the clock edge at every corner.
-- First read 62.9 ns or less after the wake request.
+- Read access of 3.19 ns or less from the clock edge at every corner.
+- First read 63.0 ns or less after the wake request.
 - Retention QSNM of 97.8 mV or more on 0.38 V at every corner (extracted
   cell).
 - No ideal switches. Both power switches are kit devices, sequenced so that
   they never conduct together.
-- Active power of 0.211 mW at 1.8 V, 50 MHz with reads and writes
+- Active power of 0.217 mW at 1.8 V, 50 MHz with reads and writes
   alternating.
 
 Pins
@@ -178,7 +178,7 @@ the schematic periphery).
      - edges
    * - wake request to first correct word at Q
      -
-     - 62.9
+     - 63.0
      - ns
    * - limit on the figure above (specification)
      -
@@ -193,12 +193,14 @@ the schematic periphery).
      - 0.062
      - mV
 
-The edges of the retention bench at tt show the sequence in figure 1. RET
+The edges of the retention bench at tt show the sequence in figure 1. After
+reset the sequencer sits in WAKE, and RDY rises at 90.3 ns, one edge after
+the reset synchroniser releases. RET
 rises at 390.6 ns and is sampled at the edge of 410 ns, where RDY falls. Two
 edges later VVDD starts to fall (451.8 ns) and it is within 10 mV of VRET at
-469.2 ns. RET falls at 1490.6 ns and is sampled at 1510 ns. VVDD reaches 95 %
+470.0 ns. RET falls at 1490.6 ns and is sampled at 1510 ns. VVDD reaches 95 %
 of VDDA at 1518.7 ns, RDY rises at 1530.4 ns, and the first word is correct
-at Q 61.7 ns after RET fell (``retention`` at tt, extracted core in the
+at Q 61.6 ns after RET fell (``retention`` at tt, extracted core in the
 schematic periphery, run by ``make plots``).
 
 Retention charge
@@ -289,24 +291,24 @@ periphery.
      - 0
    * - first read after wake (ns)
      - 100 max
-     - 61.7
-     - 62.9
+     - 61.6
+     - 63.0
      - 61.2
-     - 62.5
+     - 62.3
      - 62.3
    * - read access at 0 C (ns)
      - 5 max
      - 2.10
-     - 3.22
+     - 3.19
      - 1.53
      - 2.74
      - 2.57
    * - read access at 70 C (ns)
      - 5 max
      - 2.14
-     - 3.14
+     - 3.12
      - 1.61
-     - 2.58
+     - 2.62
      - 2.59
    * - read QSNM at 1.62 V, extracted cell (mV)
      - 120 min
@@ -327,21 +329,21 @@ periphery.
      - 0.060
      - 0.038
      - 3.04
-     - 0.051
+     - 0.007
      - 6.53
    * - VDDH current in retention (nA)
      -
      - 0.74
      - 0.16
-     - 9.08
+     - 9.11
      - 0.23
-     - 3.71
+     - 3.66
    * - whole macro in retention, three rails (nA)
      - 200 max
      - 0.80
      - 0.20
-     - 12.1
-     - 0.28
+     - 12.2
+     - 0.23
      - 10.2
    * - core alone in retention, ``signoff/ulvr_core.toml`` (nA)
      - 200 max
@@ -397,13 +399,13 @@ the same run.
      - 107.7 mV
    * - active power at 1.8 V, 50 MHz
      - 0.8 mW max
-     - 0.211 mW
+     - 0.217 mW
 
 Retention leakage by block
 --------------------------
 
-The retention leakage is judged at ff_hot, where it is largest. The sign-off
-run gives the split by rail below, with CLK stopped, alongside the budget
+The whole macro leaks most at ff_hot. The last whole sign-off run gives the
+split by rail below at that corner, with CLK stopped, alongside the budget
 that each part was designed to.
 
 .. list-table::
@@ -421,7 +423,7 @@ that each part was designed to.
    * - custom periphery and switch driver
      - VDDH
      - 60
-     - 9.08 with the standard cells
+     - 9.11 with the standard cells
    * - standard cells (registers, timing control, sequencer)
      - VDDH
      - 60
@@ -433,13 +435,16 @@ that each part was designed to.
    * - whole macro
      - all three
      - 200
-     - 12.1
+     - 12.2
 
-The VDDH current is measured as one figure and is not split between the
+The model splits the array and switches further at ff_hot. The 256 cells
+draw 3.04 nA, the header passes 0.031 nA from VDDA and the retention switch's
+own junctions take 0.0005 nA (``model`` bench, extracted cell, schematic
+header and switch). The VDDH current is measured as one figure and is not split between the
 custom periphery and the standard cells. On its own bench the switch driver
 draws 0.089 nA at ff_hot (design note 2.2). At fs_hot the array carries more
 than at ff_hot (6.53 nA) because the pull-ups are fast there, while VDDH
-carries 3.71 nA.
+carries 3.66 nA.
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and timing clocks still and the macro draws 3870 nA at ff_hot,
@@ -490,8 +495,8 @@ Access and wake timing
 ----------------------
 
 Read access runs from the rising edge of CLK to latched data at Q with a
-10 fF load on each output. The slowest figures are 3.22 ns at ss_cold, 0 C,
-and 3.14 ns at 70 C (``access``, extracted core). The sense enable follows
+10 fF load on each output. The slowest figures are 3.19 ns at ss_cold, 0 C,
+and 3.12 ns at 70 C (``access``, extracted core). The sense enable follows
 the wordline through a delay chain that starts from the wordline enable,
 and the least bitline split at the sense enable is 597 mV at tt over 30
 mismatch samples. The wake figures are in the timing table of the sequence
@@ -501,7 +506,7 @@ Active power
 ------------
 
 With reads and writes alternating at 50 MHz, 1.8 V, the macro draws
-0.211 mW at tt, or 4.2 pJ a cycle (``active``, extracted core, last whole
+0.217 mW at tt, or 4.3 pJ a cycle (``active``, extracted core, last whole
 sign-off run). The limit is 0.8 mW.
 
 Mismatch
@@ -855,9 +860,8 @@ does not. The block currents come from runs at the same corner of the
 extracted cell (one cell in each state, held 20 ms), the header and the
 retention switch. The model is compared with the drawn core in retention,
 simulated at the same corner from the settled levels of the block cells. The
-figures below come from the ``model`` bench (``signoff sim
-signoff/ulvr16x16.toml model``, every corner). Model figures are marked
-model, and the reference is the extracted core.
+figures below come from the ``model`` bench in the last whole sign-off run.
+Model figures are marked model, and the reference is the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -1006,7 +1010,8 @@ back-to-back requests, accesses on the RET edge, writes attempted while RDY
 is low, and RET held through reset from ACTIVE and from RETAIN. A reset test
 drives RSTN with the clock running and RET at both levels and counts every
 unknown output. The figures below come from the ``logic`` bench
-(``python3 -m ulvr.logic``).
+(``python3 -m ulvr.logic``) in the last whole sign-off run, and the planted
+fault from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1039,7 +1044,8 @@ time by OpenSTA on the final netlist with the flow's extracted parasitics,
 with a 5% derate on cell and net delays, early and late, and the clock at
 50 MHz. The kit has no Liberty view inside 0 to 70 C, so the slow corner uses
 ss at -40 C and 1.60 V and the fast corner ff at -40 C and 1.95 V, which gave
-less slack than the 100 C views. The results are given below.
+less slack than the 100 C views. The results below come from the ``flow``
+bench in the last whole sign-off run.
 
 .. list-table::
    :header-rows: 1
