@@ -80,7 +80,7 @@ pictures: doc/ulvr_cell_layout.png doc/ulvr_core_layout.png
 doc/ulvr_%_layout.png: build/layout/ulvr_%.mag scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ulvr_$*.gds $@
 
-# datasheet plots: retention waveform, butterflies, model leakage against temperature
+# datasheet plots: retention waveform, butterflies, model leakage and QSNM records
 plots: deps netlist sequencer layout
 	$(PYTHON) scripts/datasheet_plots.py
 

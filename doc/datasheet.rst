@@ -755,7 +755,10 @@ spread leave less margin there, so this macro retains on 0.4 V with a range
 of 0.38 to 0.42 V. On 0.30 V the extracted cell still keeps 107.7 mV of
 retention QSNM at tt (stretch row, last whole sign-off run), and the
 schematic cell keeps 48.6 mV at sf_cold and 59.1 mV at fs_hot on 0.30 V
-(``make wells``, landed cell).
+(``make wells``, landed cell). Figure 7 gives the model's retention QSNM of
+the extracted cell against the rail from 0.25 to 0.45 V. At sf_cold it falls
+to 80.5 mV at 0.35 V and to 11.9 mV at 0.25 V, so 0.38 V leaves a margin of
+30 mV on the rail before the 80 mV row is lost at the weakest corner.
 
 Feedback mode
 -------------
@@ -848,6 +851,16 @@ Leakage against temperature
    Figure 6. Retention leakage of the array and both switches from 0 to
    70 C at the process and rails of each corner, from the model
    (``model_temperature`` bench, run by ``make plots``).
+
+Retention QSNM against the rail
+-------------------------------
+
+.. figure:: qsnm_retention_rail.png
+   :width: 100%
+
+   Figure 7. Retention QSNM of the extracted cell against the retention
+   rail at each corner, from the model's transfer curves (``model_qsnm``
+   bench, run by ``make plots``). The grey band is the rail's range.
 
 Leakage model
 =============

@@ -34,6 +34,7 @@ BUTTERFLY_COLUMNS = ("v-sweep", "ret_qb_in", "ret_q_out", "ret_q_in", "ret_qb_ou
 
 RETENTION_COLUMNS = ("time", "v(clk)", "v(ret)", "v(rdy)", "v(vret)", "v(xdut.vvdd)", "v(q0)")
 LEAKAGE_COLUMNS = ("corner", "temp_c", "vdda_na", "vret_na", "total_na")
+QSNM_COLUMNS = ("corner", "vret_v", "qsnm_mv")
 
 WIDTH_INCH = 8.0
 DPI = 100
@@ -75,13 +76,13 @@ def crossing(time, values, level, rising, after=None):
     raise PlotError(f"no {edge} crossing of {level:g} after {start:.4g}")
 
 
-def read_leakage(path):
-    """Leakage by corner from the model's CSV, each corner sorted by temperature."""
+def read_corner_table(path, columns, scale):
+    """Rows of a corner,... CSV by corner, each sorted on the scale column."""
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
             header = reader.fieldnames or []
-            missing = [name for name in LEAKAGE_COLUMNS if name not in header]
+            missing = [name for name in columns if name not in header]
             if missing:
                 raise PlotError(f"{path}: no column {', '.join(missing)}")
             records = list(reader)
@@ -94,30 +95,51 @@ def read_leakage(path):
         if not corner:
             raise PlotError(f"{path}:{number}: no corner name")
         try:
-            values = [float(record[name]) for name in LEAKAGE_COLUMNS[1:]]
+            values = [float(record[name]) for name in columns[1:]]
         except (TypeError, ValueError) as error:
             raise PlotError(f"{path}:{number}: {error}") from error
         if not all(math.isfinite(value) for value in values):
             raise PlotError(f"{path}:{number}: a value is not finite")
-        temp, vdda, vret, total = values
-        if not 0 <= temp <= 70:
-            raise PlotError(f"{path}:{number}: temperature {temp:g} C outside 0 to 70 C")
-        if total <= 0:
-            raise PlotError(f"{path}:{number}: total leakage {total:g} nA is not positive")
-        corners.setdefault(corner, []).append((temp, vdda, vret, total))
+        corners.setdefault(corner, []).append((number, values))
 
     if not corners:
         raise PlotError(f"{path} holds no data rows")
     result = {}
     for corner, rows in corners.items():
-        rows.sort()
-        temps = [row[0] for row in rows]
-        if len(set(temps)) != len(temps):
-            raise PlotError(f"{path}: corner {corner} repeats a temperature")
+        rows.sort(key=lambda row: row[1][0])
+        steps = [row[1][0] for row in rows]
+        if len(set(steps)) != len(steps):
+            raise PlotError(f"{path}: corner {corner} repeats a {scale}")
         if len(rows) < 2:
-            raise PlotError(f"{path}: corner {corner} has a single temperature")
-        result[corner] = {name: np.array([row[column] for row in rows])
-                          for column, name in enumerate(LEAKAGE_COLUMNS[1:])}
+            raise PlotError(f"{path}: corner {corner} has a single {scale}")
+        result[corner] = (rows, {name: np.array([row[1][column] for row in rows])
+                                 for column, name in enumerate(columns[1:])})
+    return result
+
+
+def read_leakage(path):
+    """Leakage by corner from the model's CSV, each corner sorted by temperature."""
+    result = {}
+    for corner, (rows, table) in read_corner_table(path, LEAKAGE_COLUMNS, "temperature").items():
+        for number, (temp, _, _, total) in rows:
+            if not 0 <= temp <= 70:
+                raise PlotError(f"{path}:{number}: temperature {temp:g} C outside 0 to 70 C")
+            if total <= 0:
+                raise PlotError(f"{path}:{number}: total leakage {total:g} nA is not positive")
+        result[corner] = table
+    return result
+
+
+def read_qsnm_rail(path):
+    """Model retention QSNM by corner, each corner sorted by rail voltage."""
+    result = {}
+    for corner, (rows, table) in read_corner_table(path, QSNM_COLUMNS, "rail voltage").items():
+        for number, (vret, qsnm) in rows:
+            if not 0.1 <= vret <= 0.6:
+                raise PlotError(f"{path}:{number}: rail {vret:g} V outside 0.1 to 0.6 V")
+            if qsnm < 0:
+                raise PlotError(f"{path}:{number}: QSNM {qsnm:g} mV is negative")
+        result[corner] = table
     return result
 
 
@@ -249,23 +271,46 @@ def plot_butterfly(tables, mode, png, run_name):
     save(figure, png, dpi=2 * DPI)
 
 
+def corner_axis(corners, x, y, log=False):
+    """One curve a corner on a datasheet-sized axis."""
+    figure, axis = plt.subplots(figsize=(WIDTH_INCH, 3.6))
+    draw = axis.semilogy if log else axis.plot
+    for corner, values in sorted(corners.items()):
+        draw(values[x], values[y], marker="o", markersize=3, linewidth=1.0, label=corner)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="both", linewidth=0.3, color="0.85")
+    return figure, axis
+
+
+def finish_corner_plot(figure, axis, corners, xlabel, ylabel, title, png):
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.legend(fontsize=7, frameon=False, ncol=len(corners))
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    save(figure, png)
+
+
 def plot_leakage(csv_path, png):
     corners = read_leakage(csv_path)
-    figure, axis = plt.subplots(figsize=(WIDTH_INCH, 3.6))
-    for corner, values in sorted(corners.items()):
-        axis.semilogy(values["temp_c"], values["total_na"], marker="o", markersize=3,
-                      linewidth=1.0, label=corner)
+    figure, axis = corner_axis(corners, "temp_c", "total_na", log=True)
     axis.axhline(200, color="0.4", linewidth=0.8, linestyle="--")
     axis.text(1, 200, "200 nA limit", fontsize=7, va="bottom")
     axis.set_xlim(0, 70)
-    axis.set_xlabel("temperature (C)", fontsize=8)
-    axis.set_ylabel("retention leakage (nA)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, which="both", linewidth=0.3, color="0.85")
-    axis.legend(fontsize=7, frameon=False, ncol=len(corners))
-    axis.set_title(f"Retention leakage of the array and both switches, model ({csv_path})", fontsize=8)
-    figure.tight_layout()
-    save(figure, png)
+    finish_corner_plot(figure, axis, corners, "temperature (C)", "retention leakage (nA)",
+                       f"Retention leakage of the array and both switches, model ({csv_path})", png)
+
+
+def plot_qsnm_rail(csv_path, png):
+    corners = read_qsnm_rail(csv_path)
+    figure, axis = corner_axis(corners, "vret_v", "qsnm_mv")
+    axis.axhline(80, color="0.4", linewidth=0.8, linestyle="--")
+    axis.text(0.252, 81, "80 mV row on 0.38 V", fontsize=7, va="bottom")
+    axis.axhline(40, color="0.6", linewidth=0.8, linestyle=":")
+    axis.text(0.252, 41, "40 mV stretch row on 0.30 V", fontsize=7, va="bottom")
+    axis.axvspan(0.38, 0.42, color="0.92")
+    finish_corner_plot(figure, axis, corners, "retention rail VRET (V)", "retention QSNM (mV)",
+                       f"Retention QSNM of the extracted cell, model ({csv_path})", png)
 
 
 # ----------------------------------------------------------------------------
@@ -294,21 +339,33 @@ def job_butterfly(reuse):
 LEAKAGE_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 
 
-def job_leakage(reuse):
-    out = os.path.join(BUILD, "model_temperature")
-    simulate(CONFIG, "model_temperature", LEAKAGE_CORNERS, out, reuse)
-    path = os.path.join(BUILD, "leakage_temperature.csv")
+def joined_model_table(bench, name, reuse):
+    """Runs a model bench at every corner and joins its per-corner tables."""
+    out = os.path.join(BUILD, bench)
+    simulate(CONFIG, bench, LEAKAGE_CORNERS, out, reuse)
+    path = os.path.join(BUILD, name)
     lines = []
     for corner in LEAKAGE_CORNERS:
-        with open(run_file(out, "model_temperature", corner, "leakage_temperature.csv")) as handle:
+        with open(run_file(out, bench, corner, name)) as handle:
             table = handle.read().splitlines()
         lines += table if not lines else table[1:]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def job_leakage(reuse):
+    path = joined_model_table("model_temperature", "leakage_temperature.csv", reuse)
     plot_leakage(path, os.path.join(DOC, "leakage_temperature.png"))
 
 
-JOBS = {"retention": job_retention, "butterfly": job_butterfly, "leakage": job_leakage}
+def job_qsnm(reuse):
+    path = joined_model_table("model_qsnm", "qsnm_retention_rail.csv", reuse)
+    plot_qsnm_rail(path, os.path.join(DOC, "qsnm_retention_rail.png"))
+
+
+JOBS = {"retention": job_retention, "butterfly": job_butterfly, "leakage": job_leakage,
+        "qsnm": job_qsnm}
 
 
 def main(argv=None):

@@ -206,3 +206,23 @@ def test_leakage_job_joins_the_corner_tables(tmp_path, monkeypatch):
 def test_unknown_plot_is_refused():
     with pytest.raises(SystemExit):
         plots.main(["bogus"])
+
+
+def test_read_qsnm_rail_sorts_each_corner_by_rail(tmp_path):
+    text = "corner,vret_v,qsnm_mv\ntt,0.40,156.5\ntt,0.30,107.7\nsf_cold,0.30,48.5\nsf_cold,0.25,11.9\n"
+    corners = plots.read_qsnm_rail(write(tmp_path, "q.csv", text))
+    assert list(corners["tt"]["vret_v"]) == [0.30, 0.40]
+    assert list(corners["tt"]["qsnm_mv"]) == [107.7, 156.5]
+    assert list(corners["sf_cold"]["qsnm_mv"]) == [11.9, 48.5]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,vret_v\ntt,0.3\n", "no column qsnm_mv"),
+    ("corner,vret_v,qsnm_mv\ntt,0.3,50\ntt,0.4,-1\n", "negative"),
+    ("corner,vret_v,qsnm_mv\ntt,0.3,50\ntt,1.8,90\n", "outside 0.1 to 0.6"),
+    ("corner,vret_v,qsnm_mv\ntt,0.3,50\n", "single rail"),
+    ("corner,vret_v,qsnm_mv\ntt,0.3,50\ntt,0.4,x\n", ":3:"),
+])
+def test_read_qsnm_rail_bad_input_fails(tmp_path, text, message):
+    with pytest.raises(plots.PlotError, match=message):
+        plots.read_qsnm_rail(write(tmp_path, "q.csv", text))

@@ -180,3 +180,10 @@ def test_core_initial_follows_the_checkerboard():
     assert "v(xdut.xarray_xr0c0_q)=0.4" in lines[0]
     assert "v(xdut.xarray_xr0c1_q)=0 " in lines[1] + " "
     assert "v(xdut.xarray_xr1c0_qb)=0.4" in lines[16]
+
+
+def test_rail_sweep_needs_the_rail_parameter(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "butterfly.sp").write_text("title\n.param vread = 1.62\n.end\n")
+    with pytest.raises(model.ModelError, match="vhold"):
+        model.run_margins(str(tmp_path), "header.spice", "cells.spice", str(tmp_path), hold=0.3)

@@ -399,14 +399,20 @@ def margins_from(table):
             for mode in ("ret", "read")}
 
 
-def run_margins(folder, header, netlist, root):
+def run_margins(folder, header, netlist, root, hold=None, name="margins"):
+    """Margins from the butterfly deck, on its own 0.38 V or on hold volts."""
     body = (Path(root) / BUTTERFLY_DECK).read_text().splitlines()[1:]
+    if hold is not None:
+        rail = [index for index, line in enumerate(body) if line.startswith(".param vhold")]
+        if len(rail) != 1:
+            raise ModelError(f"{BUTTERFLY_DECK} has no single .param vhold line")
+        body[rail[0]] = f".param vhold = {hold:g}"
     deck = "\n".join(["* ULVR model transfer curves", f".include {header}",
                       f".include {netlist}"] + body) + "\n"
     data = Path(folder) / BUTTERFLY_DATA
     if data.exists():
         data.unlink()
-    run_deck(folder, "margins", deck, ("points",))
+    run_deck(folder, name, deck, ("points",))
     table = read_butterfly(data)
     if not np.allclose(table["ret_qb_in"], table["ret_q_in"]) or \
             not np.allclose(table["read_qb_in"], table["read_q_in"]):
@@ -628,9 +634,33 @@ def temperature_sweep(folder, header, netlist):
     return figures
 
 
+HOLD_VOLTS = (0.25, 0.275, 0.30, 0.325, 0.35, 0.375, 0.40, 0.425, 0.45)
+QSNM_TABLE = "qsnm_retention_rail.csv"
+
+
+def qsnm_sweep(folder, header, netlist, root):
+    """Model retention QSNM of the extracted cell against the retention rail."""
+    figures = {}
+    rows = ["corner,vret_v,qsnm_mv"]
+    corner = environment("SIGNOFF_CORNER")
+    for hold in HOLD_VOLTS:
+        millivolts = round(hold * 1000)
+        try:
+            margin = run_margins(folder, header, netlist, root, hold, f"margins_{millivolts}mv")["ret"]
+        except ModelError as error:
+            if "not bistable" not in str(error):
+                raise
+            margin = 0.0
+        figures[f"model_qsnm_{millivolts}mv"] = margin * 1e3
+        rows.append(f"{corner},{hold:g},{margin * 1e3:.4g}")
+    (Path(folder) / QSNM_TABLE).write_text("\n".join(rows) + "\n")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ulvr.model")
-    parser.add_argument("mode", nargs="?", default="bench", choices=("bench", "temperature"))
+    parser.add_argument("mode", nargs="?", default="bench",
+                        choices=("bench", "temperature", "qsnm"))
     args = parser.parse_args(argv)
     try:
         folder = environment("SIGNOFF_DIR")
@@ -638,8 +668,10 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         if args.mode == "bench":
             figures = bench(folder, header, netlist, os.getcwd())
-        else:
+        elif args.mode == "temperature":
             figures = temperature_sweep(folder, header, netlist)
+        else:
+            figures = qsnm_sweep(folder, header, netlist, os.getcwd())
     except (ModelError, waves.WaveError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -142,7 +142,7 @@ CI, and their last results are in the design notes:
 | `make pullup` | the cell with pfet_01v8_lvt pull-ups at ff_hot and fs_hot (note 1.1) |
 | `make crossings` | the short block benches at the crossings of the ranges (section 7) |
 | `make wells` | the cell with its pFET wells on VDDH against the landed cell, five corners (datasheet, wells) |
-| `make plots` | the datasheet plots: retention waveform at tt, butterfly curves, model leakage from 0 to 70 C |
+| `make plots` | the datasheet plots: retention waveform at tt, butterfly curves, model leakage from 0 to 70 C and model retention QSNM from 0.25 to 0.45 V |
 | `make flow` | the sequencer through the stock OpenROAD flow, as the `flow` bench runs it |
 
 ## 3 Sign-off
