@@ -862,8 +862,8 @@ Retention QSNM against the rail
    rail at each corner, from the model's transfer curves (``model_qsnm``
    bench, run by ``make plots``). The grey band is the rail's range.
 
-Leakage model
-=============
+Model of leakage, margins and access
+====================================
 
 The Python model (``ulvr/model.py``, bench ``model``) computes the retention
 leakage of the array and both switches from the current balance of VVDD. VDDA
