@@ -207,5 +207,6 @@ The runs of `signoff/ulvr16x16.toml` add up to about 145 CPU minutes with the
 planted faults, over the 120 CPU minutes budgeted for the whole run, because
 of the extracted core, the 60 sense runs of the worst-corner mismatch rows
 and the model with its fault. The last CI run (`.ci/run` in a fresh clone,
-eight cores) took 1642 s of wall time. On two cores the same work is
-estimated at about 80 minutes of wall time, which was not run.
+eight cores) took 1642 s of wall time. The same `.ci/run` held to two cores
+(`taskset -c 0,1` with `JOBS=2`, fresh clone) took 4311 s and ended with the
+same verdicts.
