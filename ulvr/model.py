@@ -24,6 +24,10 @@ class ModelError(Exception):
     pass
 
 
+class NotBistable(ModelError):
+    pass
+
+
 # ----------------------------------------------------------------------------
 # Retention leakage
 # ----------------------------------------------------------------------------
@@ -120,7 +124,7 @@ def butterfly_snm(x, left, right_inverse):
         side = 1 if segment.sum() > 0 else -1
         lobes[side] = max(lobes[side], np.abs(segment).max())
     if not all(lobes.values()):
-        raise ModelError("the transfer curves enclose fewer than two lobes, so the cell is not bistable")
+        raise NotBistable("the transfer curves enclose fewer than two lobes, so the cell is not bistable")
     return min(lobes.values()) / math.sqrt(2)
 
 
@@ -647,9 +651,7 @@ def qsnm_sweep(folder, header, netlist, root):
         millivolts = round(hold * 1000)
         try:
             margin = run_margins(folder, header, netlist, root, hold, f"margins_{millivolts}mv")["ret"]
-        except ModelError as error:
-            if "not bistable" not in str(error):
-                raise
+        except NotBistable:
             margin = 0.0
         figures[f"model_qsnm_{millivolts}mv"] = margin * 1e3
         rows.append(f"{corner},{hold:g},{margin * 1e3:.4g}")
