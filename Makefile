@@ -12,7 +12,7 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist sequencer layout pictures plots main nosink clockrun cellmode pullup wells crossings flow sim test pytest signoff clean
+.PHONY: all deps netlist sequencer layout pictures plots main nosink clockrun cellmode pullup wells crossings flow sim test pytest signoff pending clean
 
 all: deps netlist sequencer layout main
 
@@ -64,16 +64,17 @@ build/spice/ulvr_sequencer.spice: build/synth/ulvr_sequencer.json scripts/gate_s
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-layout: build/layout/ulvr_cell.mag build/layout/ulvr_core.mag
+LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
 
 # Each script writes its .mag and a GDS copy beside it for the pictures.
-build/layout/ulvr_cell.mag: layout/ulvr_cell.tcl
+build/layout/%.mag: layout/%.tcl
 	$(MAGIC) $< </dev/null
-	@test -s $@ && test -s build/layout/ulvr_cell.gds
+	@test -s $@ && test -s build/layout/$*.gds
 
-build/layout/ulvr_core.mag: layout/ulvr_core.tcl build/layout/ulvr_cell.mag
-	$(MAGIC) $< </dev/null
-	@test -s $@ && test -s build/layout/ulvr_core.gds
+# blocks drawn from others
+build/layout/ulvr_core.mag: build/layout/ulvr_cell.mag build/layout/ulvr_header.mag build/layout/ulvr_retsw.mag
 
 pictures: doc/ulvr_cell_layout.png doc/ulvr_core_layout.png
 
@@ -158,7 +159,19 @@ crossings: netlist sequencer layout
 # Checks
 # ----------------------------------------------------------------------------
 
-test: deps pytest signoff
+# The list of open items closes the log, whatever the verdicts above it.
+test: deps
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@if [ -n "$$CI_START" ]; then echo; echo "ci wall time: $$(( $$(date +%s) - $$CI_START )) s"; fi
+	@echo
+	@echo "Open items, unmet or not yet built (signoff/pending):"
+	@cat signoff/pending
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -41,6 +41,13 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# A port over a subcell's metal gets a pad of the same metal in this cell,
+# so that its label lies on paint of the top cell.
+proc pad_label {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    port_label $name $layer $x1 $y1 $x2 $y2 $index
+}
+
 # ----------------------------------------------------------------------------
 # Array: rows flipped in turn share VSS and bitline contacts, columns share wells
 # ----------------------------------------------------------------------------
@@ -145,106 +152,18 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # ----------------------------------------------------------------------------
-# Main header: pfet_01v8_hvt, eight fingers of 2.5/0.15, own n-well on VDDA
+# Main header and retention switch, each a cell of its own
 # ----------------------------------------------------------------------------
 
 set hx [expr {$right - 6.00}]
 set hy [expr {$top + 4.00}]
-proc hrect {layer x1 y1 x2 y2} {
-    global hx hy
-    rect $layer [expr {$hx + $x1}] [expr {$hy + $y1}] [expr {$hx + $x2}] [expr {$hy + $y2}]
-}
-
-hrect nwell -0.30 -0.30 4.03 4.00
-hrect pdiff 0.00 0.00 3.73 2.50
-hrect nsubdiff 0.00 3.36 3.73 3.78
-
-for {set finger 0} {$finger < 8} {incr finger} {
-    set g [expr {0.285 + 0.43 * $finger}]
-    hrect poly $g -0.13 [expr {$g + 0.15}] 3.00
-    hrect pfethvt $g 0.00 [expr {$g + 0.15}] 2.50
-}
-hrect poly -0.80 2.73 3.445 3.00
-hrect poly -0.78 2.73 -0.45 3.00
-hrect polycont -0.70 2.78 -0.53 2.95
-hrect locali -0.78 2.78 -0.45 2.95
-hrect viali -0.70 2.78 -0.53 2.95
-hrect metal1 -0.76 2.72 -0.47 3.01
-
-for {set region 0} {$region < 9} {incr region} {
-    set x [expr {0.06 + 0.43 * $region}]
-    for {set j 0} {$j < 7} {incr j} {
-        set y [expr {0.145 + 0.34 * $j}]
-        hrect pdiffc $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
-        if {$j % 2 == 0} {
-            hrect viali $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
-        }
-    }
-    hrect locali $x 0.065 [expr {$x + 0.17}] 2.435
-    if {$region % 2 == 0} {
-        # source on VDDA, up across the gate bar to the tap and bus
-        hrect metal1 [expr {$x - 0.03}] 0.085 [expr {$x + 0.20}] 3.80
-        hrect nsubdiffcont $x 3.485 [expr {$x + 0.17}] 3.655
-        hrect locali $x 3.405 [expr {$x + 0.17}] 3.735
-        hrect viali $x 3.485 [expr {$x + 0.17}] 3.655
-    } else {
-        # drain on VVDD, down to the bus and met3
-        hrect metal1 [expr {$x - 0.03}] -0.90 [expr {$x + 0.20}] 2.415
-    }
-}
-hrect metal1 -0.03 3.45 3.76 3.80
-hrect metal1 -0.03 -0.90 3.76 -0.50
-foreach x {0.30 1.60 2.90} {
-    hrect via1 $x -0.83 [expr {$x + 0.26}] -0.57
-}
-hrect metal2 0.20 -0.90 3.26 -0.50
-foreach x {0.30 1.60 2.90} {
-    hrect via2 [expr {$x - 0.01}] -0.84 [expr {$x + 0.27}] -0.56
-}
-hrect metal3 0.00 -1.60 3.73 -0.40
-
-# ----------------------------------------------------------------------------
-# Retention switch: nfet_01v8 2.0/0.15 from VRET to VVDD, tap on VSS
-# ----------------------------------------------------------------------------
+getcell ulvr_header child 0 0 parent [format %.3f $hx]um [format %.3f $hy]um
+select clear
 
 set rx [expr {$right + 2.20}]
 set ry [expr {$top + 4.00}]
-proc rrect {layer x1 y1 x2 y2} {
-    global rx ry
-    rect $layer [expr {$rx + $x1}] [expr {$ry + $y1}] [expr {$rx + $x2}] [expr {$ry + $y2}]
-}
-
-rrect ndiff 0.00 0.00 0.72 2.00
-rrect poly 0.285 -0.13 0.435 2.50
-rrect poly 0.195 2.40 0.525 2.77
-rrect polycont 0.275 2.50 0.445 2.67
-rrect locali 0.195 2.50 0.525 2.67
-rrect viali 0.275 2.50 0.445 2.67
-rrect metal1 0.215 2.44 0.505 2.73
-rrect psubdiff 1.00 0.00 1.27 2.00
-
-foreach {x kind} {0.06 ndiffc 0.49 ndiffc 1.05 psubdiffcont} {
-    for {set j 0} {$j < 5} {incr j} {
-        set y [expr {0.145 + 0.34 * $j}]
-        rrect $kind $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
-        if {$j % 2 == 0} {
-            rrect viali $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
-        }
-    }
-    rrect locali $x 0.065 [expr {$x + 0.17}] 1.935
-}
-
-# source down to the VRET bus, drain down to the VVDD met3, tap onto the VSS strap
-rrect metal1 0.03 -3.10 0.26 1.955
-rrect metal1 -0.01 -3.10 0.30 -2.74
-rrect via1 0.015 -3.05 0.275 -2.79
-rrect metal1 0.46 -2.20 0.69 1.955
-rrect metal1 0.42 -2.20 0.73 -1.84
-rrect via1 0.445 -2.15 0.705 -1.89
-rrect metal2 0.39 -2.23 0.76 -1.81
-rrect via2 0.435 -2.16 0.715 -1.88
-rrect metal1 0.99 0.045 1.28 1.955
-rrect via1 1.005 1.00 1.265 1.26
+getcell ulvr_retsw child 0 0 parent [format %.3f $rx]um [format %.3f $ry]um
+select clear
 
 # ----------------------------------------------------------------------------
 # Ports, in the order of the schematic
@@ -265,9 +184,10 @@ foreach name {BL BLB} {
         incr index
     }
 }
-port_label HDRG  metal1 [expr {$hx - 0.76}] [expr {$hy + 2.72}] [expr {$hx - 0.47}] [expr {$hy + 3.01}] $index
-port_label RETON metal1 [expr {$rx + 0.215}] [expr {$ry + 2.44}] [expr {$rx + 0.505}] [expr {$ry + 2.73}] [incr index]
-port_label VDDA  metal1 [expr {$hx + 1.00}] [expr {$hy + 3.45}] [expr {$hx + 2.00}] [expr {$hy + 3.80}] [incr index]
+
+pad_label HDRG  metal1 [expr {$hx - 0.76}] [expr {$hy + 2.72}] [expr {$hx - 0.47}] [expr {$hy + 3.01}] $index
+pad_label RETON metal1 [expr {$rx + 0.215}] [expr {$ry + 2.44}] [expr {$rx + 0.505}] [expr {$ry + 2.73}] [incr index]
+pad_label VDDA  metal1 [expr {$hx + 1.00}] [expr {$hy + 3.45}] [expr {$hx + 2.00}] [expr {$hy + 3.80}] [incr index]
 port_label VRET  metal2 -2.60 [expr {$top + 0.90}] -1.60 [expr {$top + 1.40}] [incr index]
 port_label VVDD  metal3 10.0 [expr {$top + 0.50}] 12.0 [expr {$top + 2.50}] [incr index]
 port_label VSS   metal2 -3.60 10.0 -3.20 12.0 [incr index]

@@ -19,6 +19,12 @@
 xclkreg    CLK park_b                             VSS VSS VDD VDD  clk_reg       sky130_fd_sc_hd__dlclkp_4
 xclkctl    CLK park_b                             VSS VSS VDD VDD  clk_ctl       sky130_fd_sc_hd__dlclkp_2
 
+* Wire estimates until the block is drawn, at 0.2 fF per um: the register
+* clock spans the 24 address and data flops (150 um), the control clock its
+* eight cells (40 um).
+cwire_clk_reg  clk_reg  VSS  30f
+cwire_clk_ctl  clk_ctl  VSS  8f
+
 * ----------------------------------------------------------------------------
 * Address and data registers
 * ----------------------------------------------------------------------------

@@ -28,9 +28,9 @@ def read_waves(plan, word, delay=4e-9):
 def test_preset_sets_q_high_for_a_one():
     lines = stimulus.preset_lines([(0, 0x0001), (3, 0x8000)])
     assert len(lines) == 2 * stimulus.BITS
-    assert lines[0] == ".ic v(xdut.xcore.xarray_xr0c0_q)={vdd} v(xdut.xcore.xarray_xr0c0_qb)=0"
-    assert lines[1] == ".ic v(xdut.xcore.xarray_xr0c1_qb)={vdd} v(xdut.xcore.xarray_xr0c1_q)=0"
-    assert lines[-1] == ".ic v(xdut.xcore.xarray_xr3c15_q)={vdd} v(xdut.xcore.xarray_xr3c15_qb)=0"
+    assert lines[0] == ".ic v(xdut.xbank.xcore_xarray_xr0c0_q)={vdd} v(xdut.xbank.xcore_xarray_xr0c0_qb)=0"
+    assert lines[1] == ".ic v(xdut.xbank.xcore_xarray_xr0c1_qb)={vdd} v(xdut.xbank.xcore_xarray_xr0c1_q)=0"
+    assert lines[-1] == ".ic v(xdut.xbank.xcore_xarray_xr3c15_q)={vdd} v(xdut.xbank.xcore_xarray_xr3c15_qb)=0"
 
 
 def test_preset_words_are_read_back():
@@ -80,4 +80,11 @@ def test_core_preset_holds_the_high_stack_node_too():
 
 def test_committed_core_preset_matches_its_generator():
     committed = Path(__file__).parent.parent / "benches" / "core_leakage_ic.inc"
-    assert committed.read_text() == stimulus.core_preset_text()
+    assert committed.read_text() == stimulus.retention_preset_text()
+
+
+def test_committed_bank_preset_matches_its_generator():
+    committed = Path(__file__).parent.parent / "benches" / "bank_leakage_ic.inc"
+    text = stimulus.retention_preset_text("bank", stimulus.BANK_CELL_NODE)
+    assert committed.read_text() == text
+    assert ".ic v(xdut.xcore_xarray_xr0c0_q)={vret} v(xdut.xcore_xarray_xr0c0_qb)=0" in text
