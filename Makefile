@@ -64,22 +64,31 @@ build/spice/ulvr_sequencer.spice: build/synth/ulvr_sequencer.json scripts/gate_s
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/ulvr_*.tcl))
 
 layout: $(LAYOUTS)
 
 # Each script writes its .mag and a GDS copy beside it for the pictures.
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/magic_setup.tcl
 	$(MAGIC) $< </dev/null
 	@test -s $@ && test -s build/layout/$*.gds
 
 # blocks drawn from others
 build/layout/ulvr_core.mag: build/layout/ulvr_cell.mag build/layout/ulvr_header.mag build/layout/ulvr_retsw.mag
+build/layout/ulvr_bank.mag: build/layout/ulvr_core.mag build/layout/ulvr_row_slice.mag \
+    build/layout/ulvr_predecoder.mag build/layout/ulvr_column_slice.mag build/layout/ulvr_switch_driver.mag
 
-pictures: doc/ulvr_cell_layout.png doc/ulvr_core_layout.png
+PICTURES   := cell core row_slice predecoder column_slice switch_driver bank
+PNG_WIDTH  ?= 1200
+
+pictures: $(foreach block,$(PICTURES),doc/ulvr_$(block)_layout.png)
+
+# tall and small blocks get narrower pictures
+doc/ulvr_column_slice_layout.png: PNG_WIDTH = 300
+doc/ulvr_predecoder_layout.png doc/ulvr_switch_driver_layout.png: PNG_WIDTH = 600
 
 doc/ulvr_%_layout.png: build/layout/ulvr_%.mag scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/ulvr_$*.gds $@
+	$(PYTHON_EXE) scripts/layout_png.py --width $(PNG_WIDTH) build/layout/ulvr_$*.gds $@
 
 # datasheet plots: retention waveform, butterflies, model leakage and QSNM records
 plots: deps netlist sequencer layout

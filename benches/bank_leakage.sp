@@ -87,12 +87,30 @@ xload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_4
 .ic v(xdut.vvdd)={vret}
 .include benches/bank_leakage_ic.inc
 
+* Output latches start in one known state, as after a read of zeros.
+.ic v(xdut.xcolumn0_xsa_ql)=0 v(xdut.xcolumn0_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn1_xsa_ql)=0 v(xdut.xcolumn1_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn2_xsa_ql)=0 v(xdut.xcolumn2_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn3_xsa_ql)=0 v(xdut.xcolumn3_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn4_xsa_ql)=0 v(xdut.xcolumn4_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn5_xsa_ql)=0 v(xdut.xcolumn5_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn6_xsa_ql)=0 v(xdut.xcolumn6_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn7_xsa_ql)=0 v(xdut.xcolumn7_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn8_xsa_ql)=0 v(xdut.xcolumn8_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn9_xsa_ql)=0 v(xdut.xcolumn9_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn10_xsa_ql)=0 v(xdut.xcolumn10_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn11_xsa_ql)=0 v(xdut.xcolumn11_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn12_xsa_ql)=0 v(xdut.xcolumn12_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn13_xsa_ql)=0 v(xdut.xcolumn13_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn14_xsa_ql)=0 v(xdut.xcolumn14_xsa_qlb)={vdd}
+.ic v(xdut.xcolumn15_xsa_ql)=0 v(xdut.xcolumn15_xsa_qlb)={vdd}
+
 * ----------------------------------------------------------------------------
 * Run and read-out
 * ----------------------------------------------------------------------------
 
 * Leakage is read in the last of two 1 us windows, which must agree within 2%.
-.option gmin=1e-15 method=gear
+.option klu gmin=1e-15 method=gear
 .tran 1n 4u 0 100n
 
 .control

@@ -25,9 +25,9 @@ va0   a0s  0  pwl(0 {vdd*bit}     2.15n {vdd*bit}     2.3n {vdd*(1-bit)})
 va1   a1s  0  pwl(0 {vdd*(1-bit)} 2.15n {vdd*(1-bit)} 2.3n {vdd*bit})
 va2   a2s  0  pwl(0 {vdd*bit}     2.15n {vdd*bit}     2.3n {vdd*(1-bit)})
 va3   a3s  0  pwl(0 {vdd*(1-bit)} 2.15n {vdd*(1-bit)} 2.3n {vdd*bit})
-vd    ds   0  pwl(0 {vdd*bit}     22.15n {vdd*bit}    22.3n {vdd*(1-bit)})
-vwr   wrs  0  pwl(0 {vdd}         22.15n {vdd}        22.3n 0)
-vrd   rds  0  pwl(0 0             22.15n 0            22.3n {vdd})
+vd    ds   0  {vdd*bit}
+vwr   wrs  0  0
+vrd   rds  0  {vdd}
 
 ra0   a0s  a0i  1k
 ra1   a1s  a1i  1k
@@ -63,50 +63,43 @@ xsae  wlenl rd 0 0 vdd vdd  sae   sky130_fd_sc_hd__and2_4
 xwren wlen  wr 0 0 vdd vdd  wren  sky130_fd_sc_hd__and2_4
 xpreb ck0 wlenl 0 0 vdd vdd  preb  sky130_fd_sc_hd__or2_2
 
-* gates of the other 15 columns
-csae   sae   0  80f
-cwren  wren  0  130f
-cpreb  preb  0  70f
+* the other 15 column slices, from the charge that one extracted slice takes
+csae   sae   0  155f
+cwren  wren  0  138f
+cpreb  preb  0  68f
 
 * ----------------------------------------------------------------------------
-* Row decoder and wordline drivers
+* Row decoder and row slices
 * ----------------------------------------------------------------------------
 xpdl  a0 a1 wlen  pbl0 pbl1 pbl2 pbl3  vdd 0  ulvr_predecoder
 xpdh  a2 a3 vdd   pbh0 pbh1 pbh2 pbh3  vdd 0  ulvr_predecoder
 
-xnor0   pbl0 pbh0  y0   vdd 0  ulvr_row_nor
-xnor1   pbl1 pbh0  y1   vdd 0  ulvr_row_nor
-xnor2   pbl2 pbh0  y2   vdd 0  ulvr_row_nor
-xnor3   pbl3 pbh0  y3   vdd 0  ulvr_row_nor
-xnor4   pbl0 pbh1  y4   vdd 0  ulvr_row_nor
-xnor5   pbl1 pbh1  y5   vdd 0  ulvr_row_nor
-xnor6   pbl2 pbh1  y6   vdd 0  ulvr_row_nor
-xnor7   pbl3 pbh1  y7   vdd 0  ulvr_row_nor
-xnor8   pbl0 pbh2  y8   vdd 0  ulvr_row_nor
-xnor9   pbl1 pbh2  y9   vdd 0  ulvr_row_nor
-xnor10  pbl2 pbh2  y10  vdd 0  ulvr_row_nor
-xnor11  pbl3 pbh2  y11  vdd 0  ulvr_row_nor
-xnor12  pbl0 pbh3  y12  vdd 0  ulvr_row_nor
-xnor13  pbl1 pbh3  y13  vdd 0  ulvr_row_nor
-xnor14  pbl2 pbh3  y14  vdd 0  ulvr_row_nor
-xnor15  pbl3 pbh3  y15  vdd 0  ulvr_row_nor
+xrow0   pbl0 pbh0 wl0   vdd 0  ulvr_row_slice
+xrow1   pbl1 pbh0 wl1   vdd 0  ulvr_row_slice
+xrow2   pbl2 pbh0 wl2   vdd 0  ulvr_row_slice
+xrow3   pbl3 pbh0 wl3   vdd 0  ulvr_row_slice
+xrow4   pbl0 pbh1 wl4   vdd 0  ulvr_row_slice
+xrow5   pbl1 pbh1 wl5   vdd 0  ulvr_row_slice
+xrow6   pbl2 pbh1 wl6   vdd 0  ulvr_row_slice
+xrow7   pbl3 pbh1 wl7   vdd 0  ulvr_row_slice
+xrow8   pbl0 pbh2 wl8   vdd 0  ulvr_row_slice
+xrow9   pbl1 pbh2 wl9   vdd 0  ulvr_row_slice
+xrow10  pbl2 pbh2 wl10  vdd 0  ulvr_row_slice
+xrow11  pbl3 pbh2 wl11  vdd 0  ulvr_row_slice
+xrow12  pbl0 pbh3 wl12  vdd 0  ulvr_row_slice
+xrow13  pbl1 pbh3 wl13  vdd 0  ulvr_row_slice
+xrow14  pbl2 pbh3 wl14  vdd 0  ulvr_row_slice
+xrow15  pbl3 pbh3 wl15  vdd 0  ulvr_row_slice
 
-xwd0   y0   wl0   vdd 0  ulvr_wl_driver
-xwd1   y1   wl1   vdd 0  ulvr_wl_driver
-xwd2   y2   wl2   vdd 0  ulvr_wl_driver
-xwd3   y3   wl3   vdd 0  ulvr_wl_driver
-xwd4   y4   wl4   vdd 0  ulvr_wl_driver
-xwd5   y5   wl5   vdd 0  ulvr_wl_driver
-xwd6   y6   wl6   vdd 0  ulvr_wl_driver
-xwd7   y7   wl7   vdd 0  ulvr_wl_driver
-xwd8   y8   wl8   vdd 0  ulvr_wl_driver
-xwd9   y9   wl9   vdd 0  ulvr_wl_driver
-xwd10  y10  wl10  vdd 0  ulvr_wl_driver
-xwd11  y11  wl11  vdd 0  ulvr_wl_driver
-xwd12  y12  wl12  vdd 0  ulvr_wl_driver
-xwd13  y13  wl13  vdd 0  ulvr_wl_driver
-xwd14  y14  wl14  vdd 0  ulvr_wl_driver
-xwd15  y15  wl15  vdd 0  ulvr_wl_driver
+* predecoded tracks, 45 um of metal2 at 0.26 fF/um as drawn in the bank
+cpbl0  pbl0  0  12f
+cpbl1  pbl1  0  12f
+cpbl2  pbl2  0  12f
+cpbl3  pbl3  0  12f
+cpbh0  pbh0  0  12f
+cpbh1  pbh1  0  12f
+cpbh2  pbh2  0  12f
+cpbh3  pbh3  0  12f
 
 * ----------------------------------------------------------------------------
 * Column
@@ -128,62 +121,62 @@ xc13  bl blb  wl13  vvdd vret 0  ulvr_cell
 xc14  bl blb  wl14  vvdd vret 0  ulvr_cell
 xc15  bl blb  wl15  vvdd vret 0  ulvr_cell
 
-xpre  preb 0     bl blb  vdd 0  ulvr_precharge
-xwrd  d    wren  bl blb  vdd 0  ulvr_write_driver
-xsa   sae  bl blb  q     vdd 0  ulvr_sense_amp
+xcol  preb 0 wren sae d q  bl blb  vdd 0  ulvr_column_slice
 
-* wire estimates and the output load
-cbl   bl    0  20f
-cblb  blb   0  20f
+* The bitline and the slice are drawn and extracted. Each wordline carries
+* the other fifteen cells of its row, 3.47 fF a cell from the extracted cell,
+* and Q its wire to the pin and the next stage.
 cq    q     0  10f
-cwl0  wl0   0  15f
-cwl1  wl1   0  15f
-cwl2  wl2   0  15f
-cwl3  wl3   0  15f
-cwl4  wl4   0  15f
-cwl5  wl5   0  15f
-cwl6  wl6   0  15f
-cwl7  wl7   0  15f
-cwl8  wl8   0  15f
-cwl9  wl9   0  15f
-cwl10 wl10  0  15f
-cwl11 wl11  0  15f
-cwl12 wl12  0  15f
-cwl13 wl13  0  15f
-cwl14 wl14  0  15f
-cwl15 wl15  0  15f
+cwl0  wl0   0  52f
+cwl1  wl1   0  52f
+cwl2  wl2   0  52f
+cwl3  wl3   0  52f
+cwl4  wl4   0  52f
+cwl5  wl5   0  52f
+cwl6  wl6   0  52f
+cwl7  wl7   0  52f
+cwl8  wl8   0  52f
+cwl9  wl9   0  52f
+cwl10 wl10  0  52f
+cwl11 wl11  0  52f
+cwl12 wl12  0  52f
+cwl13 wl13  0  52f
+cwl14 wl14  0  52f
+cwl15 wl15  0  52f
 
 * ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
-* Every cell starts at the opposite of bit, so the write flips the target and
-* the read sees 15 cells of the other value on the column. Q starts wrong too.
+* The cell read holds bit and the other 15 on the column hold its opposite,
+* so the read sees the worst bitline leakage. Row 5 therefore always starts
+* with Q low and row 10 with Q high. The output latch starts wrong.
 .ic v(xc0.q)={vdd*(1-bit)}  v(xc0.qb)={vdd*bit}
 .ic v(xc1.q)={vdd*(1-bit)}  v(xc1.qb)={vdd*bit}
 .ic v(xc2.q)={vdd*(1-bit)}  v(xc2.qb)={vdd*bit}
 .ic v(xc3.q)={vdd*(1-bit)}  v(xc3.qb)={vdd*bit}
 .ic v(xc4.q)={vdd*(1-bit)}  v(xc4.qb)={vdd*bit}
-.ic v(xc5.q)={vdd*(1-bit)}  v(xc5.qb)={vdd*bit}
+.ic v(xc5.q)=0             v(xc5.qb)={vdd}
 .ic v(xc6.q)={vdd*(1-bit)}  v(xc6.qb)={vdd*bit}
 .ic v(xc7.q)={vdd*(1-bit)}  v(xc7.qb)={vdd*bit}
 .ic v(xc8.q)={vdd*(1-bit)}  v(xc8.qb)={vdd*bit}
 .ic v(xc9.q)={vdd*(1-bit)}  v(xc9.qb)={vdd*bit}
-.ic v(xc10.q)={vdd*(1-bit)} v(xc10.qb)={vdd*bit}
+.ic v(xc10.q)={vdd}        v(xc10.qb)=0
 .ic v(xc11.q)={vdd*(1-bit)} v(xc11.qb)={vdd*bit}
 .ic v(xc12.q)={vdd*(1-bit)} v(xc12.qb)={vdd*bit}
 .ic v(xc13.q)={vdd*(1-bit)} v(xc13.qb)={vdd*bit}
 .ic v(xc14.q)={vdd*(1-bit)} v(xc14.qb)={vdd*bit}
 .ic v(xc15.q)={vdd*(1-bit)} v(xc15.qb)={vdd*bit}
-.ic v(xsa.ql)={vdd*(1-bit)} v(xsa.qlb)={vdd*bit}
+.ic v(xcol.xsa_ql)={vdd*(1-bit)} v(xcol.xsa_qlb)={vdd*bit}
 
 .save v(vdd) v(clk) v(sae) v(bl) v(blb) v(q) v(wl5) v(wl10)
-.save v(xsa.sn) v(xsa.rn)
+.save v(xcol.xsa_sn) v(xcol.xsa_rn)
 
 * ----------------------------------------------------------------------------
-* Write then read, once for each value
+* One read of each value
 * ----------------------------------------------------------------------------
-* Run 0 writes and reads a 0 in row 5, run 1 a 1 in row 10, with the same
-* mismatch draw. Each measure starts at -1, so one that finds nothing is
+* Run 0 reads a 0 from row 5, run 1 a 1 from row 10, with the same mismatch
+* draw. The row times a read alone, so the cells are set by initial
+* conditions and the read comes at the first edge. Each measure starts at -1, so one that finds nothing is
 * counted as a read error. Q is sampled 1.5 ns after SAE. The step is held
 * at 20 ps because a 50 ps step let the latch resolve a small split the wrong
 * way at ff_hot.
@@ -195,11 +188,11 @@ foreach bit 0 1
     alterparam bit = $bit
     reset
   end
-  tran 5p 28n 0 20p
+  tran 5p 9n 0 20p
 
   let half    = vdd[0] / 2
   let wl      = v(wl5) * (1 - $bit) + v(wl10) * $bit
-  let latch   = v(xsa.rn) * (1 - $bit) + v(xsa.sn) * $bit
+  let latch   = v(xcol.xsa_rn) * (1 - $bit) + v(xcol.xsa_sn) * $bit
   let split   = (v(bl) - v(blb)) * (2 * $bit - 1)
   let t_clk   = -1
   let t_wl    = -1
@@ -207,8 +200,8 @@ foreach bit 0 1
   let t_sae   = -1
   let t_sa    = -1
   let t_q     = -1
-  meas tran t_clk   when v(clk)=$&half rise=2
-  meas tran t_wl    when wl=$&half rise=2
+  meas tran t_clk   when v(clk)=$&half rise=1
+  meas tran t_wl    when wl=$&half rise=1
   meas tran t_split when split=0.12 rise=1 td=$&t_clk
   meas tran t_sae   when v(sae)=$&half rise=1
   meas tran t_sa    when latch=$&half fall=1

@@ -8,7 +8,9 @@ ULVR16X16 design review findings
 The plan was reviewed against the specification before design work began, and
 again later on a second reading. Each finding below was worked through with a
 concrete case, and each has a test or bench that covers it. The table lists the
-failing case, its severity, the fix and the covering test or run.
+failing case, its severity, the fix and the covering test or run. Findings
+marked S came from the project's own runs and waveforms rather than from a
+reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +188,7 @@ failing case, its severity, the fix and the covering test or run.
        ``switch_off_before_header``. The planted fault
        ``tests/faults/wake_detector_on_retonb.patch`` fails
        ``switch_vvdd_wake``.
-   * - R18
+   * - S3
      - A reset in RETAIN sent the sequencer straight to ACTIVE, so RDY rose
        with SLEEP's fall and the next edge could take an access into a VVDD
        still 6 ns from settled at tt.
@@ -195,7 +197,7 @@ failing case, its severity, the fix and the covering test or run.
        and rises one edge after release (design note 9.1).
      - logic bench (``logic.bench_failures``) asserts RSTN in RETAIN with
        RET held and counts every edge with RDY high and VVDD unsettled.
-   * - R19
+   * - S4
      - The header schematic (one device, ``nf=8``) leaked up to 40% less
        than the drawn fingers, so the model's VDDA current was off by 26%
        at fs_hot.
@@ -204,7 +206,7 @@ failing case, its severity, the fix and the covering test or run.
        note 8.1).
      - ``model_vdda_agreement`` at every corner, and LVS of
        ``signoff/ulvr_core.toml``.
-   * - R20
+   * - S5
      - A header of the wrong threshold moves VDDA by more than a factor of
        100 at sf_cold while the sum of magnitudes moves by 2%, because the
        header current only displaces VRET current in the VVDD balance.
@@ -212,7 +214,7 @@ failing case, its severity, the fix and the covering test or run.
      - Each rail of the model is held to 20% of the drawn core.
      - planted fault ``tests/faults/header_regular_vt.patch`` fails
        ``model_vdda_agreement`` at every corner.
-   * - R21
+   * - S6
      - At ss_cold the drawn core draws about 3.5 pA, and its figure moved
        from 1.3 to 4.0 pA with the feed, the time step and the analysis.
      - low

@@ -2,24 +2,12 @@
 # ulvr_cell.tcl   ULVR ten-transistor cell in Magic
 # ============================================================================
 
-set out    build/layout
 set width  7.0
 set height 2.535
 set mid    [expr {$width / 2.0}]
 
-file mkdir $out
-file delete -force $out/ulvr_cell.mag
-drc off
-units internal
-snap internal
-load ulvr_cell -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source layout/magic_setup.tcl
+open_cell ulvr_cell
 
 # Paint a shape and its mirror about the cell's vertical axis.
 proc pair {layer x1 y1 x2 y2} {
@@ -139,12 +127,6 @@ pair metal2 0.430 -0.160 0.690 $height
 # Labels and ports
 # ----------------------------------------------------------------------------
 
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
-}
-
 port_label BL   metal2 0.430 0.300 0.690 0.500 1
 port_label BLB  metal2 [expr {$width - 0.690}] 0.300 [expr {$width - 0.430}] 0.500 2
 port_label WL   metal1 0.900 0.940 1.200 1.170 3
@@ -164,7 +146,6 @@ foreach {name x y} [list Q 1.655 0.875 QB [expr {$width - 1.655}] 0.875 \
 
 box values [um 0] [um 0] [um $width] [um $height]
 property FIXED_BBOX "[um 0] [um 0] [um $width] [um $height]"
-gds write $out/ulvr_cell.gds
-save $out/ulvr_cell
+save_cell ulvr_cell
 
 quit -noprompt

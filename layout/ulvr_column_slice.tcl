@@ -2,23 +2,11 @@
 # ulvr_column_slice.tcl   column periphery at the 7.00 um array pitch
 # ============================================================================
 
-set out    build/layout
 set width  7.0
 set height 23.55
 
-file mkdir $out
-file delete -force $out/ulvr_column_slice.mag
-drc off
-units internal
-snap internal
-load ulvr_column_slice -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source layout/magic_setup.tcl
+open_cell ulvr_column_slice
 
 # ----------------------------------------------------------------------------
 # Drawing procs
@@ -126,17 +114,10 @@ proc mcon {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
-# metal1 to metal2
-proc via {x y} {
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # li to metal2
 proc stack {x y} {
     mcon $x $y
-    via  $x $y
+    via1 $x $y
 }
 
 # li, metal1 and metal2 runs about a centre line
@@ -183,11 +164,11 @@ rail n 20.195
 
 # VSS and VDD rails joined inside the slice
 vm2 3.36 0.38 15.25
-via 3.36  0.54
-via 3.36 15.09
+via1 3.36  0.54
+via1 3.36 15.09
 vm2 4.70 4.83 20.355
-via 4.70  4.99
-via 4.70 20.195
+via1 4.70  4.99
+via1 4.70 20.195
 
 line  5.545
 line 16.385
@@ -316,14 +297,14 @@ foreach x [list $axl $axl2] {
 }
 vli $nxl 9.15 9.635
 mcon $nxl 9.55
-via $pxl 9.55
+via1 $pxl 9.55
 
 hm1 3.355 5.42 10.00
 foreach x [list $axr $axr2] { vli $x 9.915 10.95 }
 vli $nxr 9.15 10.085
 hli 3.12 3.88 10.00
 mcon 3.50 10.00
-via $pxr 10.00
+via1 $pxr 10.00
 
 # BL on the outer fingers through a bar below, BLB on the inner ones above
 rect poly 2.41 10.28 4.59 10.61
@@ -333,14 +314,14 @@ foreach x [list $at1 $at2] {
     mcon $x 10.445
 }
 hm1 0.415 4.42 10.445
-via 0.56 10.445
+via1 0.56 10.445
 
 rect poly 2.89 12.29 4.11 12.62
 foreach x [list $gb1 $gb2] { column $x 12.08 12.29 }
 gate_pad 3.50 12.455
 mcon 3.50 12.455
 hm1 3.355 6.585 12.455
-via 6.44 12.455
+via1 6.44 12.455
 
 # tail, one finger above each half of the pair
 lassign [strip ndiff 2.10 12.96 {c 1.0 c}] tvss1 gt1 -
@@ -358,8 +339,8 @@ hm1 2.58 3.645 14.465
 foreach x [list $tvss1 $tvss2] { vli $x 13.96 15.175 }
 
 # SAE strap from the SAE line to the tail
-via 2.74 14.465
-via 2.74 5.545
+via1 2.74 14.465
+via1 2.74 5.545
 vm2 2.74 5.385 14.625
 
 # ----------------------------------------------------------------------------
@@ -381,7 +362,7 @@ foreach x {0.56 2.16} { mcon $x 15.81 }
 hm1 4.695 6.585 15.81
 foreach x {4.84 6.44} { mcon $x 15.81 }
 foreach x {0.56 6.44} {
-    via $x 15.81
+    via1 $x 15.81
     stack $x 16.98
 }
 
@@ -411,7 +392,7 @@ column $gd 17.73 18.285
 gate_pad $gd 18.45
 mcon $gd 18.45
 hm1 3.00 6.345 18.45
-via 5.85 18.45
+via1 5.85 18.45
 vm2 5.85 0 18.61
 
 # inverter pFETs
@@ -442,15 +423,15 @@ stack $gen 20.735
 # BL and BLB tracks from the bitlines over both strips
 hm1 0.415 3.87 21.85
 mcon $rbl 21.85
-via $rbl 21.85
+via1 $rbl 21.85
 mcon $pbl 21.85
 hm1 4.06 6.585 21.85
 mcon $pblb 21.85
-via 6.44 21.85
+via1 6.44 21.85
 hm1 1.855 6.585 21.26
 mcon $rblb 21.26
 mcon $pblb 21.26
-via 6.44 21.26
+via1 6.44 21.26
 
 # restore gates: BLB from below, BL from above
 column $gxl 20.90 20.97
@@ -481,12 +462,6 @@ vm2 6.44 12.295 $height
 # Ports, in the order of the schematic
 # ----------------------------------------------------------------------------
 
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
-}
-
 port_label PREB metal1 0.00 22.59 0.30 22.88  1
 port_label PARK metal1 0.00 16.24 0.30 16.53  2
 port_label WREN metal1 0.00 17.82 0.30 18.11  3
@@ -504,7 +479,6 @@ port_label VSS  metal1 0.00  0.30 0.30  0.78 10
 
 box values [um 0] [um 0] [um $width] [um $height]
 property FIXED_BBOX "[um 0] [um 0] [um $width] [um $height]"
-gds write $out/ulvr_column_slice.gds
-save $out/ulvr_column_slice
+save_cell ulvr_column_slice
 
 quit -noprompt

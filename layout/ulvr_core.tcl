@@ -2,7 +2,6 @@
 # ulvr_core.tcl   16x16 ULVR array with header and retention switch
 # ============================================================================
 
-set out    build/layout
 set width  7.0
 set height 2.535
 set rows   16
@@ -10,19 +9,8 @@ set cols   16
 set right  [expr {$cols * $width}]
 set top    [expr {$rows * $height}]
 
-file delete -force $out/ulvr_core.mag
-drc off
-units internal
-snap internal
-addpath $out
-load ulvr_core -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source layout/magic_setup.tcl
+open_cell ulvr_core
 
 # Global y range of a band of the cell, in a row that may be flipped
 proc band {row y1 y2} {
@@ -33,12 +21,6 @@ proc band {row y1 y2} {
     }
     set base [expr {$row * $height}]
     return [list [expr {$base + $y1}] [expr {$base + $y2}]]
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
 }
 
 # A port over a subcell's metal gets a pad of the same metal in this cell,
@@ -196,7 +178,6 @@ port_label VSS   metal2 -3.60 10.0 -3.20 12.0 [incr index]
 # Save
 # ----------------------------------------------------------------------------
 
-gds write $out/ulvr_core.gds
-save $out/ulvr_core
+save_cell ulvr_core
 
 quit -noprompt

@@ -2,27 +2,8 @@
 # ulvr_header.tcl   main header, eight hvt pFET fingers on VDDA
 # ============================================================================
 
-set out build/layout
-
-file mkdir $out
-file delete -force $out/ulvr_header.mag
-drc off
-units internal
-snap internal
-load ulvr_header -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
-}
+source layout/magic_setup.tcl
+open_cell ulvr_header
 
 # ----------------------------------------------------------------------------
 # Well, diffusion and tap
@@ -98,7 +79,6 @@ port_label VVDD metal3 1.00 -1.40 2.00 -0.60 3
 # Save
 # ----------------------------------------------------------------------------
 
-gds write $out/ulvr_header.gds
-save $out/ulvr_header
+save_cell ulvr_header
 
 quit -noprompt

@@ -2,24 +2,12 @@
 # ulvr_predecoder.tcl   2-to-4 NAND3 predecoder in one row
 # ============================================================================
 
-set out    build/layout
 set width  9.10
 set height 8.66
 set pitch  0.43
 
-file mkdir $out
-file delete -force $out/ulvr_predecoder.mag
-drc off
-units internal
-snap internal
-load ulvr_predecoder -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source layout/magic_setup.tcl
+open_cell ulvr_predecoder
 
 # Rows of the block, bottom to top: VDD rail, pFET strip, gate buses,
 # nFET strip, VSS rail
@@ -187,12 +175,6 @@ foreach name {A0 A1 EN} {
 # Ports
 # ----------------------------------------------------------------------------
 
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
-}
-
 set index 1
 foreach name {A0 A1 EN} {
     set x $inx($name)
@@ -218,7 +200,6 @@ foreach {name x} {A0B 0.965 A1B 1.825} {
 
 box values [um 0] [um 0] [um $width] [um $height]
 property FIXED_BBOX "[um 0] [um 0] [um $width] [um $height]"
-gds write $out/ulvr_predecoder.gds
-save $out/ulvr_predecoder
+save_cell ulvr_predecoder
 
 quit -noprompt

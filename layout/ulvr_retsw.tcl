@@ -2,27 +2,8 @@
 # ulvr_retsw.tcl   retention switch, nfet_01v8 2.0/0.15 with its tap
 # ============================================================================
 
-set out build/layout
-
-file mkdir $out
-file delete -force $out/ulvr_retsw.mag
-drc off
-units internal
-snap internal
-load ulvr_retsw -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
-}
+source layout/magic_setup.tcl
+open_cell ulvr_retsw
 
 # ----------------------------------------------------------------------------
 # Device and tap
@@ -85,7 +66,6 @@ port_label VSS  metal2 1.00 0.95 1.40 1.31 4
 # Save
 # ----------------------------------------------------------------------------
 
-gds write $out/ulvr_retsw.gds
-save $out/ulvr_retsw
+save_cell ulvr_retsw
 
 quit -noprompt

@@ -2,23 +2,11 @@
 # ulvr_row_slice.tcl   row NOR and wordline driver at the row pitch
 # ============================================================================
 
-set out    build/layout
 set width  12.80
 set height 2.535
 
-file mkdir $out
-file delete -force $out/ulvr_row_slice.mag
-drc off
-units internal
-snap internal
-load ulvr_row_slice -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source layout/magic_setup.tcl
+open_cell ulvr_row_slice
 
 # Source column strapped in li to the VDD rail below or the VSS rail above
 proc to_vdd {x y2} {
@@ -186,12 +174,6 @@ rect metal1 0.10 0.55 3.95 0.87
 # Ports
 # ----------------------------------------------------------------------------
 
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
-}
-
 port_label A   metal1 0.10 1.40 0.50 1.72 1
 port_label B   metal1 0.10 0.55 0.50 0.87 2
 port_label WL  metal1 [expr {$width - 0.30}] 0.94 $width 1.17 3
@@ -207,7 +189,6 @@ label RS center metal1
 
 box values [um 0] [um 0] [um $width] [um $height]
 property FIXED_BBOX "[um 0] [um 0] [um $width] [um $height]"
-gds write $out/ulvr_row_slice.gds
-save $out/ulvr_row_slice
+save_cell ulvr_row_slice
 
 quit -noprompt

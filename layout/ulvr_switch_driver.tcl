@@ -2,29 +2,11 @@
 # ulvr_switch_driver.tcl   switch driver of the header and retention switch
 # ============================================================================
 
-set out    build/layout
 set width  13.0
 set height 5.0
 
-file mkdir $out
-file delete -force $out/ulvr_switch_driver.mag
-drc off
-units internal
-snap internal
-load ulvr_switch_driver -silent
-
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
-}
+source layout/magic_setup.tcl
+open_cell ulvr_switch_driver
 
 # Column of diffusion contacts at x, centred in the diffusion from y1 to y2,
 # with its local interconnect. A wired column also gets met1, and an mcon on
@@ -300,7 +282,6 @@ port_label VSS   metal1 0.00 0.00 $width 0.50 5
 
 box values 0 0 [um $width] [um $height]
 property FIXED_BBOX "0 0 [um $width] [um $height]"
-gds write $out/ulvr_switch_driver.gds
-save $out/ulvr_switch_driver
+save_cell ulvr_switch_driver
 
 quit -noprompt

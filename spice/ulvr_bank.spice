@@ -9,8 +9,8 @@
 * power switches and their driver, always on
 xswitch SLEEP HDRG RETON VDDH VSS ulvr_switch_driver
 
-* periphery rail, one metal1 strap from VDDH
-rvddp VDDH VDDP sky130_fd_pr__res_generic_m1 w=4 l=20
+* periphery rail, one metal3 strap from VDDH
+rvddp VDDH VDDP sky130_fd_pr__res_generic_m3 w=1.3 l=2.0
 
 * core
 xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

@@ -75,6 +75,41 @@ def test_access_times_pick_each_edge():
         edges.access_times(time, clock, [late_rise], [1, 0], 5e-9, VDD, 10e-9)
 
 
+def access_waves(plan, delays):
+    """Clock and Q of an ideal macro; read number k settles delays[k] after its edge."""
+    times = stimulus.edge_times(plan.cycles)
+    time = np.arange(0, plan.stop, 0.01e-9)
+    clock = np.zeros_like(time)
+    for edge in times:
+        clock = np.maximum(clock, ramp(time, edge - 0.05e-9, 0.1e-9)
+                           * (time < edge + stimulus.PERIOD / 2))
+    outputs = np.zeros((stimulus.BITS, len(time)))
+    reads = stimulus.expected_reads(plan.cycles, plan.preset)
+    for (index, _, word), delay in zip(reads, delays):
+        after = time >= times[index] + delay
+        for bit in range(stimulus.BITS):
+            outputs[bit][after] = VDD * ((word >> bit) & 1)
+    waves = {"time": time, "v(clk)": clock}
+    waves.update({f"v(q{bit})": outputs[bit] for bit in range(stimulus.BITS)})
+    return waves
+
+
+def test_access_reads_the_written_words():
+    plan = stimulus.access()
+    reads = stimulus.expected_reads(plan.cycles, plan.preset)
+    assert [(address, word) for _, address, word in reads] == [(0, 0x5555), (9, 0xAAAA), (0, 0x5555)]
+    worst = edges.read_access(access_waves(plan, [2e-9, 3e-9, 4e-9]), plan, VDD)
+    assert worst == pytest.approx([3e-9, 4e-9], abs=0.02e-9)
+    worst = edges.read_access(access_waves(plan, [2e-9, 4e-9, 3e-9]), plan, VDD)
+    assert worst == pytest.approx([4e-9, 3e-9], abs=0.02e-9)
+
+
+def test_access_read_that_never_comes_fails():
+    plan = stimulus.access()
+    with pytest.raises(WaveError):
+        edges.read_access(access_waves(plan, [2e-9, 30e-9, 3e-9]), plan, VDD)
+
+
 # ----------------------------------------------------------------------------
 # Read-back of a schedule
 # ----------------------------------------------------------------------------

@@ -57,7 +57,7 @@ def read_access(waves, plan, vdd):
     clock = vector(waves, "v(clk)")
     outputs = [vector(waves, f"v(q{bit})") for bit in range(stimulus.BITS)]
     times = stimulus.edge_times(plan.cycles)
-    reads = stimulus.expected_reads(plan.cycles)
+    reads = stimulus.expected_reads(plan.cycles, plan.preset)
 
     worst = []
     full = (1 << stimulus.BITS) - 1
