@@ -5,6 +5,8 @@
 .include benches/vret_feed.inc
 .include benches/access_stimulus.inc
 
+* The crossings need the 0.1 ns step limit. At 0.5 ns the access at
+* ss_cold, 0 C read 4.25 ns against 3.99 ns.
 .tran 0.02n {tstop} 0 0.1n
 
 .control

@@ -13,8 +13,8 @@ is not kept in the project. Figures in section 5 come from the macro benches
 core was drawn and on the extracted core after it, as each note says. Section
 6 holds the layout, with extracted figures, and section 7 the crossings.
 Section 8 covers the Python model (``model`` bench, extracted cell and core),
-section 9 the sequencer's logic bench and flow, and section 10 the benches
-behind the datasheet plots.
+section 9 the sequencer's logic bench and flow, section 10 the benches
+behind the datasheet plots, and section 11 the drawn periphery and bank.
 
 1 Cell
 ======
@@ -668,3 +668,148 @@ only, and the plot script stopped with the missing columns named. CLK and RDY
 are now saved and written as well. ``ulvr.words`` reads its vectors by name,
 so its figures are unchanged.
 
+
+11 Drawn periphery and bank
+===========================
+
+The row slice (row NOR and wordline driver, 12.80 by 2.535 um), the
+predecoder (9.10 by 8.66 um), the column slice (precharge, equalise and park,
+write driver, sense amplifier, SR latch and output buffer, 7.00 by 23.55 um)
+and the switch driver (13.00 by 5.00 um) are drawn in Magic, each with an
+analog configuration of its own. ``layout/ulvr_bank.tcl`` places them around
+the drawn core by abutment and joins the rest with straight straps. Figures in
+this section come from ``signoff run`` and ``signoff sim`` on those
+configurations and on ``signoff/ulvr16x16.toml``, extracted unless stated.
+
+11.1 The wordline driver was too weak for the drawn row
+-------------------------------------------------------
+
+The driver was sized for 16 access gates and a 15 fF wire estimate. The
+drawn cells carry about 2.4 fF of wordline each, 38 fF for the row, and the
+4 um hvt output pFET took the wordline from RS at half VDD to 90% of VDD in
+0.57 ns at ss_cold against the 0.4 ns of the access budget (``row_slice``).
+The output pFET is now 10 um in ten fingers and the first-stage nFET 1.8 um,
+which gives 0.332 ns at ss_cold. The slice grew from 9.6 to 12.8 um. In
+retention the ten extra microns of hvt pFET add about 0.5 nA at ff_hot
+across the sixteen rows (3.3 pA per um).
+
+11.2 The predecoder's deselect edge was slow
+--------------------------------------------
+
+When an address rises, the line that was selected must rise through one
+0.84 um hvt pull-up into four NOR inputs and its track. That edge took
+0.68 ns at ss_cold, while the select edges took under 0.34 ns. It matters for
+the high predecoder, whose EN is tied high, because its old line must be high
+before WLEN opens the new row. The twelve NAND3 pull-ups are now 2.1 um and
+the address inverters twice their former width, which gives 0.349 ns for the
+slowest of the eight address edges (``predecoder``).
+
+11.3 ngspice's two-argument max picked the wrong value
+------------------------------------------------------
+
+The first predecoder bench took its worst edge with ``max(a, b)``, which did
+not return the larger of two scalars, so it reported less than the slowest
+edge. The bench now builds a vector of the eight edges and takes ``vecmax``.
+
+11.4 Column slice faults found by LVS and DRC
+---------------------------------------------
+
+In the first draw the two tail contacts of the sense amplifier each reached
+only one half of the input pair, and LVS counted 21 nFETs against 18 with the
+BLB fingers in series. Metal1 across the tail contacts now joins them. The
+input pair was first drawn as one A B B A diffusion, which put the BL fingers
+at the diffusion ends and the BLB fingers inside. It is now two mirrored
+diffusions (XL, A, TAIL, B, XR and its mirror), so every finger lies between
+an end contact and the shared tail, with floating dummy poly beyond each
+diffusion end and the common centroid on the slice's axis. Where a diffusion
+steps from 0.42 to 1.0 um at a shared contact, the narrow gate's end cap
+stood 0.04 um too close to the wide diffusion (poly.4), so such contacts get
+0.04 um more room on the narrow side, and the slice grew from 23.50 to
+23.55 um to keep the PREB contact's NPC 0.6 um from the top edge.
+
+11.5 Extracted kit cells slowed the column bench's control
+----------------------------------------------------------
+
+In a configuration of kind analog signoff simulates the kit's standard cells
+from their extracted layouts, where the models configuration uses their
+schematics. With the control chain of ``sense.sp`` the wordline of
+``column_read`` rose 2.34 ns and SAE 3.29 ns after CLK at ss_cold, against
+1.73 and 2.58 ns in the macro. The bench's WLEN chain drops its
+clkdlybuf4s25, the SAE chain uses a clkdlybuf4s25 in place of a
+clkdlybuf4s50, and WLEN gates static row selects through one and2_4, which
+gives 1.69 and 2.61 ns.
+
+11.6 Cells that pass alone and in the core
+------------------------------------------
+
+The header and retention switch became cells of their own. The switch's
+straps had relied on the core's metal2 and metal3 buses to enclose their
+vias, which failed enclosure and area rules once the switch was checked
+alone, so it carries landing pads that lie wholly inside those buses. Magic
+reads a port label only on paint of the cell that holds it, so the core's
+HDRG, RETON and VDDA labels sit on metal1 pads of the core's own, over the
+subcells' metal. The flattened core is identical to the former one in every
+drawn layer, and its row reads the same to four digits. In the switch driver
+the poly contact pads were taller than the bars that join the MPD fingers
+and the MNW gates, which left 5 nm poly gaps (poly.2), so each bar is now as
+tall as its pad.
+
+11.7 Vias below the kit's minimum left the switch driver open
+-------------------------------------------------------------
+
+The first bank drew via3 at 0.28 um, under the 0.32 um minimum. Magic wrote
+no cut for it and neither DRC deck saw one, so the metal4 straps on the
+right never reached the metal3 lines above the header. LVS found the switch
+driver's well, its SLEEP gates and the VDDH end of the VDDP strap on nets of
+their own. Via3 is now 0.32 um with 0.44 um pads, and LVS of the bank
+matches.
+
+11.8 The bank bench was slow without KLU
+----------------------------------------
+
+The bank's retention leakage bench first used ngspice's default sparse
+solver and took 4.2 to 6.9 minutes a corner. With KLU, as the macro decks
+use, one run at tt takes 72 s and reads 0.547 nA against 0.550 nA.
+
+11.9 Read access on the extracted bank
+--------------------------------------
+
+Read access at ss_cold, 0 C rose from 3.19 ns (extracted core, schematic
+periphery) to 3.99 ns on the extracted bank with the estimated wires of the
+undrawn control. A run that saved the control lines (``access`` schedule,
+ss_cold, 0 C, scratch deck not kept) put each step of the read later:
+PREB rose 1.175 ns after CLK against 1.008 ns, WLEN 1.655 against
+1.377 ns, the wordline 2.388 against 1.926 ns, SAE 3.29 against 2.66 ns and
+Q 3.92 against 3.09 ns. SAE now drives sixteen drawn slices, 10.3 fF each,
+and the decoder's larger pull-ups (note 11.2) load WLEN. The row holds with
+1 ns of margin, and the sense timing is placed again once the control block
+is drawn.
+
+11.10 Cuts to the macro benches
+-------------------------------
+
+A retention run at ff_hot on the extracted bank took 11.7 CPU minutes,
+against 9.6 minutes on the extracted core, so the CPU budget was restated
+before the rest was built on the bank. Two cuts were tried, each shortening
+only what a bench simulates beyond its row's definition. The column bench
+``sense`` now reads each value from cells set by initial conditions at the
+first clock edge, in place of a write and a read, and simulates 9 ns in place
+of 28 ns. Over 30 mismatch samples at ss_cold it takes 12 s a sample on the
+drawn slices, as the old bench did on schematic leaves, where the old
+schedule on the drawn slices took about 27 s. The access bench was also run
+with its two writes replaced by initial conditions. That run took 6.8 CPU
+minutes at tt, 0 C, against 4.4 minutes for the bench with its writes, run
+side by side. Only the preset run needed dynamic gmin stepping for its
+operating point, and the rest of the cause was not traced. That cut was not
+kept.
+
+The step limits of three macro benches were then tried against the first
+whole sign-off run on the bank, which took 2810 s on eight cores. The
+retention bench with a 4 ns limit in place of 1 ns read every figure at tt
+within 0.1% (first read 62.103 ns both, VRET charge at wake 1.2024 against
+1.2022 pC) in 8.9 in place of 10.7 minutes, and is kept. The active bench
+with 0.5 ns in place of 0.1 ns read 0.2864 against 0.2854 mW at tt in 3.6
+minutes, and is kept. The access bench with 0.5 ns read 4.25 ns at ss_cold,
+0 C against 3.99 ns, so it keeps 0.1 ns. The leakage bench with 500 ns in
+place of 200 ns moved its fs_hot figures by up to 2.5% and its settling
+windows by a factor of two, so it keeps 200 ns.
