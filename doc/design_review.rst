@@ -223,3 +223,47 @@ reading of the plan.
        as the uncertainty of the transistor figure there (design note 8.2).
      - ``model`` bench prints ``core_vret_na`` with the check of two
        successive 1 us windows, and fails when they differ by more than 2%.
+
+2 Findings on the drawn macro
+=============================
+
+The plan for the drawn macro was reviewed in the same way, by a reader who
+had no part in it, against the landed layout, netlists and configurations.
+The findings that concern the control block and the top (R18 to R20) are
+answered with them. The two below concern the bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - Once the switch driver is drawn, its row runs on the extracted
+       driver, so a slip planted in the schematic alone leaves the
+       extraction unchanged and the planted fault counts as missed.
+     - medium
+     - A circuit slip in a drawn block is planted in its schematic and its
+       layout script alike, so LVS still matches and the row on the
+       extraction must catch it.
+     - ``tests/faults/wake_detector_on_retonb.patch`` moves the wake
+       detector's gates from RETON to RETONB in
+       ``xschem/ulvr_switch_driver.sch`` and ``layout/ulvr_switch_driver.tcl``
+       and is a fault of ``signoff/ulvr_switch_driver.toml``, where
+       ``switch_vvdd_wake`` reads 21.2 to 23.4% against 95% at every corner.
+   * - R22
+     - The whole run already took about 145 CPU minutes and 1642 s on eight
+       cores before the bank, and the extracted periphery and the whole-bank
+       DRC, LVS and extraction add to every macro run.
+     - medium
+     - One retention run at ff_hot on the extracted bank was timed first
+       (11.7 CPU minutes against 9.6 on the extracted core). The cuts that
+       shorten only what a bench simulates beyond its row were then tried
+       (design note 11.10): the column read without its write, and wider
+       step limits on the retention and active benches. The overrun of the
+       30-minute aim on eight cores is recorded in the README.
+     - README, CPU time of each bench and the wall time of the last CI run
+       on eight cores and on two.

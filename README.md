@@ -12,6 +12,11 @@ equalise with bitline park devices, cross-coupled write drivers, and a clocked
 StrongARM sense amplifier on each column. A small sequencer steps the macro
 into and out of retention. The datasheet is `doc/datasheet.rst`.
 
+The core (array, header and retention switch), the row and column periphery
+and the switch driver are drawn in Magic and joined into one bank,
+145.8 by 78.0 um. The input registers, the timing control and the sequencer
+are standard cells that are not drawn yet.
+
 ```
             VDDA          VRET
              |              |
@@ -30,42 +35,40 @@ into and out of retention. The datasheet is `doc/datasheet.rst`.
 ## 1 Results
 
 The tables below give the figures of the last whole sign-off run (`.ci/run`
-in a fresh clone, which calls `make test` and so `signoff run` on each
-configuration in signoff/). The cell
-and the core (array, main header and retention switch) are drawn in Magic and
-judged on their extracted netlists (capacitance only). The QSNM rows run on
-the extracted cell. The macro benches run the extracted core inside the
-periphery, which stays schematic: leaf cells netlisted from xschem, the
-levels above from hand-written SPICE, the sequencer and timing control as the
-kit's standard-cell transistors. signoff labels those macro rows 'schematic'
-because the periphery is not drawn.
+in a fresh clone of the commit that adds the wider step limits, which calls
+`make test` and so `signoff run` on each configuration in signoff/). The
+cell, the core, the slices, the switch driver and the whole bank are drawn in
+Magic and judged on their extracted netlists (capacitance only). The macro
+benches run the extracted bank with the input registers, timing control and
+sequencer as the kit's standard-cell transistors, whose output wires carry
+estimated loads (`spice/ulvr16x16.spice`). signoff labels those macro rows
+'schematic' because the standard cells are not drawn.
 
 The first table gives each row at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | checkerboard_retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| first_read_after_wake (ns) | 100 max | 61.6 | 63.0 | 61.2 | 62.3 | 62.3 |
-| read_access at 0 C (ns) | 5 max | 2.10 | 3.19 | 1.53 | 2.74 | 2.57 |
-| read_access at 70 C (ns) | 5 max | 2.14 | 3.12 | 1.61 | 2.62 | 2.59 |
+| first_read_after_wake (ns) | 100 max | 62.1 | 64.1 | 61.5 | 63.6 | 62.9 |
+| read_access at 0 C (ns) | 5 max | 2.57 | 3.99 | 1.87 | 3.43 | 3.12 |
+| read_access at 70 C (ns) | 5 max | 2.56 | 3.83 | 1.94 | 3.17 | 3.11 |
 | read_qsnm at 1.62 V (mV), extracted cell | 120 min | 263.1 | 289.7 | 230.8 | 210.7 | 303.6 |
 | retention_qsnm on 0.38 V (mV), extracted cell | 80 min | 146.7 | 145.6 | 133.0 | 97.8 | 98.2 |
-| retention_leakage, array and both switches (nA) | 200 max | 0.060 | 0.038 | 3.04 | 0.007 | 6.53 |
-| VDDH current in retention (nA) | | 0.74 | 0.16 | 9.11 | 0.23 | 3.66 |
-| macro_retention_leakage, all three rails (nA) | 200 max | 0.80 | 0.20 | 12.2 | 0.23 | 10.2 |
+| retention_leakage, array and both switches (nA) | 200 max | 0.061 | 0.038 | 3.04 | 0.006 | 6.53 |
+| VDDH current in retention (nA) | | 0.98 | 0.20 | 13.8 | 0.30 | 5.00 |
+| macro_retention_leakage, all three rails (nA) | 200 max | 1.04 | 0.24 | 16.8 | 0.30 | 11.5 |
 | VVDD minus VRET before wake (mV) | 10 max | 0.028 | 0.062 | 0.002 | 0.051 | 0.003 |
 | largest parked bitline (mV) | 10 max | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| charge through the retention switch at wake (fC) | 100 max | -1.6 | -1.3 | -2.0 | -1.4 | -1.3 |
 | VRET charge at wake, whole macro (pC) | | 1.20 | 0.95 | 1.46 | 0.92 | 1.17 |
 | core_retention_leakage, core alone (nA) | 200 max | 0.060 | 0.0011 | 3.04 | 0.012 | 6.53 |
 
-At the cold corners the array and switches draw a few picoamperes, which is
-at the resolution of a transient through the bench's supply feed (design note
-8.2), so the cold leakage figures move from run to run (sf_cold read 0.051 nA
-in the run before). The VRET charge at wake is the channel charge of the 512 feedback devices,
-whose gates sit on VRET, and it leaves the rail again at entry (design note
-2.3). The retention switch itself passes under 2 fC. The core row comes from
-`signoff run signoff/ulvr_core.toml`.
+At the cold corners the array and switches draw a few picoamperes, at the
+resolution of a transient through the bench's supply feed (design note 8.2).
+The VRET charge at wake is the channel charge of the 512 feedback devices,
+whose gates sit on VRET (design note 2.3). Against the run before the bank
+was drawn (extracted core, schematic periphery), read access at ss_cold, 0 C
+rose from 3.19 to 3.99 ns, the VDDH current at ff_hot from 9.1 to 13.8 nA and
+the first read after wake at ss_cold from 63.0 to 64.1 ns (design note 11.9).
 
 The second table gives the rows that are judged at the typical corner only.
 
@@ -75,8 +78,8 @@ The second table gives the rows that are judged at the typical corner only.
 | read_mismatch, 30 samples, read errors | 0 | 0 in every sample |
 | retention_qsnm_mismatch, 50 samples on 0.38 V, extracted cell | 40 mV min | 126.1 mV least |
 | retention_qsnm_300mv (stretch), extracted cell | 40 mV min | 107.7 mV |
-| least bitline split at SAE over the 30 samples (mV) | 120 min | 597 |
-| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.217 mW |
+| least bitline split at SAE over the 30 samples (mV) | 120 min | 962 |
+| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.286 mW |
 | sequencer_bench_failures, Icarus | 0 | 0 of 426 checks |
 | sequencer_reset_unknowns, Icarus | 0 | 0 |
 | sequencer_route_violations, OpenROAD on sky130hd | 0 | 0 |
@@ -84,7 +87,8 @@ The second table gives the rows that are judged at the typical corner only.
 | sequencer_slack_fast, ff -40 C 1.95 V, 5% derate (ns) | 0 min | 0.155 (hold) |
 
 The project's own rows repeat both mismatch runs at the worst corners with
-the same seeds.
+the same seeds. The column bench runs the drawn row and column slices and
+predecoders, extracted, with sixteen extracted cells on its bitlines.
 
 | row | corner | limit | figure |
 |---|---|---|---|
@@ -92,30 +96,53 @@ the same seeds.
 | retention_qsnm_mismatch_worst, 50 samples, extracted cell | fs_hot | 40 mV min | 80.9 mV least |
 | read_mismatch_worst, 30 samples, read errors | ss_cold | 0 | 0 in every sample |
 | read_mismatch_worst, 30 samples, read errors | sf_cold | 0 | 0 in every sample |
-| read_split, least bitline split at SAE | ss_cold | 120 mV min | 638 mV |
-| read_split, least bitline split at SAE | sf_cold | 120 mV min | 857 mV |
+| read_split, least bitline split at SAE | ss_cold | 120 mV min | 986 mV |
+| read_split, least bitline split at SAE | sf_cold | 120 mV min | 1237 mV |
+
+The drawn blocks each have a configuration of kind analog with one short row
+at every corner. The table gives their size, their row and its figures.
+
+| block (configuration) | size (um) | area (um2) | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| row slice (`ulvr_row_slice`) | 12.80 x 2.535 | 41.9 | wordline_rise, RS to WL at 90% (ns) | 0.4 max | 0.203 | 0.332 | 0.152 | 0.293 | 0.239 |
+| predecoder (`ulvr_predecoder`) | 9.10 x 8.66 | 78.8 | predecode_delay, slowest address edge (ns) | 0.4 max | 0.225 | 0.349 | 0.183 | 0.316 | 0.275 |
+| column slice (`ulvr_column_slice`) | 7.00 x 23.55 | 164.9 | column_read_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| | | | least split at SAE (mV) | | 1185 | 1237 | 1216 | 1370 | 803 |
+| switch driver (`ulvr_switch_driver`) | 13.00 x 5.00 | 65.0 | switch_vvdd_wake, VVDD one cycle after wake (%) | 95 min | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| | | | switch_off_before_header (ns) | 0 min | 1.08 | 1.93 | 0.74 | 1.58 | 1.59 |
+| | | | switch_header_gate_at_reton (mV) | 200 max | -4.8 | -6.0 | -3.7 | -5.9 | -3.7 |
+| | | | switch_wake_vret_charge (fC) | 100 max | -0.88 | -0.64 | -1.14 | -0.75 | -0.70 |
+| bank (`ulvr_bank`) | 145.8 x 78.0 | 11374 | bank_retention_leakage, three rails (nA) | 100 max | 0.55 | 0.098 | 11.7 | 0.15 | 9.12 |
+| core (`ulvr_core`) | 119.65 x 49.76 | 5954 | core_retention_leakage (nA) | 200 max | 0.060 | 0.0011 | 3.04 | 0.012 | 6.53 |
+| cell (`ulvr_cell`) | 7.00 x 2.535 | 26.1 | retention_qsnm (mV) | 80 min | 146.7 | 145.6 | 133.0 | 97.8 | 98.2 |
+
+The switch driver's rows run on the extracted driver, header and retention
+switch. The header gate sits 4 to 6 mV above VDDA when RETON starts to rise
+(negative gap), printed as it is. The bank row's limit is the budget of the
+array, both switches and the custom periphery (40 + 60 nA, architecture
+section 5). The areas are signoff's figures, which count the drawn shapes
+that reach past a cell's frame.
 
 The Python model (`ulvr/model.py`, bench `model`) computes the retention
 leakage of the array and both switches from the current balance of VVDD with
 block currents of the extracted cell, the header and the retention switch at
 each corner, and compares it with the drawn core simulated at the same corner.
 The specification's row holds the sum of both rails to 20%, and the project's
-rows hold each rail to 20% too.
+rows hold each rail to 20% too. Its read path runs the extracted predecoder
+with the schematic row and column leaf cells.
 
 | row (model against the extracted core) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | model_leakage_agreement, sum of both rails (%) | 20 max | 0.62 | 4.6 | 0.004 | 2.1 | 0.006 |
 | model_vdda_agreement (%) | 20 max | 3.5 | 0.29 | 5.4 | 0.70 | 5.0 |
 | model_vret_agreement (%) | 20 max | 0.64 | 4.7 | 0.05 | 2.1 | 0.02 |
-| model leakage, sum of both rails (nA) | | 0.0605 | 0.00356 | 3.04 | 0.0328 | 6.53 |
-| retention QSNM from the transfer curves, model (mV) | | 146.7 | 145.5 | 133.0 | 97.8 | 98.1 |
-| read QSNM from the transfer curves, model (mV) | | 262.5 | 289.1 | 230.4 | 210.2 | 303.6 |
-| read access, model, at the corner's temperature (ns) | | 1.98 | 3.10 | 1.51 | 2.63 | 2.48 |
+| read access, model, at the corner's temperature (ns) | | 2.06 | 3.24 | 1.57 | 2.74 | 2.57 |
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and control clocks still and the whole macro draws 3.87 uA at
 ff_hot (`make clockrun`, extracted core, before the access devices were
-lengthened). The 200 nA figures hold with CLK stopped.
+lengthened and before the bank was drawn). The 200 nA figures hold with CLK
+stopped.
 
 ## 2 Building and testing
 
@@ -131,7 +158,8 @@ make test     # the pytest tests, then signoff run on every configuration in sig
 Both install the Python packages of `requirements.txt` first. `.ci/run`
 installs the system packages that it needs and calls `make test`.
 `make sim BENCH=qsnm_ret CORNER=fs_hot` runs one bench at one corner, and
-`make pictures` redraws the layout plots in doc/. These records run outside
+`make pictures` redraws the layout pictures in doc/ (cell, core, row slice,
+predecoder, column slice, switch driver and bank). These records run outside
 CI, and their last results are in the design notes:
 
 | target | what it runs |
@@ -148,28 +176,32 @@ CI, and their last results are in the design notes:
 ## 3 Sign-off
 
 The project needs `signoff`, the sign-off command of this machine kind. It
-judges three configurations. `signoff/ulvr16x16.toml` includes the locked
+judges eight configurations. `signoff/ulvr16x16.toml` includes the locked
 limits `signoff/ulvr16x16.limits.toml` and holds every bench and row of the
-macro, with the drawn cell and core given their layouts so that they are
-simulated extracted. `signoff/ulvr_cell.toml` and `signoff/ulvr_core.toml`
-check the drawn cell and core alone (DRC, LVS, extraction and one short row
-each). The model, the sequencer's Icarus bench and its OpenROAD flow are
-command benches of `signoff/ulvr16x16.toml` (`model`, `logic`, `flow`), the
-last two with no corners. Only a run whose last line reads `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending` with its reason. The last CI run ended `SIGNOFF PASS` on all
-three configurations.
+macro, with the drawn blocks given their layouts so that they are simulated
+extracted. Each drawn block has a configuration of kind analog of its own,
+with DRC in both decks, LVS, extraction and one short row at every corner:
+`ulvr_cell`, `ulvr_core`, `ulvr_row_slice`, `ulvr_predecoder`,
+`ulvr_column_slice`, `ulvr_switch_driver` (with the header and retention
+switch as cells) and `ulvr_bank`. The model, the sequencer's Icarus bench and
+its OpenROAD flow are command benches of `signoff/ulvr16x16.toml` (`model`,
+`logic`, `flow`), the last two with no corners. Only a run whose last line
+reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending` with its reason. The last CI run ended
+`SIGNOFF PASS` on all eight configurations, and `make test` closes its log
+with the list in `signoff/pending`.
 
-Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/`
+Five planted faults are `[[fault]]` entries, each a patch in `tests/faults/`
 that signoff applies to a copy of the project. The last CI run caught every
 one, as the table shows.
 
-| patch | slip | caught by |
-|---|---|---|
-| `wake_detector_on_retonb.patch` | wake detector of the switch driver on RETONB | `switch_vvdd_wake`, 21.2% at ff_hot against 95% min, every corner |
-| `header_regular_vt.patch` | header fingers placed as regular-threshold pFETs | `model_vdda_agreement`, 5596 to 742101% against 20% max, every corner |
-| `cell_feedback_regular_vt.patch` | feedback device drawn without its lvt implant | LVS of `signoff/ulvr_cell.toml` |
-| `sequencer_skips_drain.patch` | sequencer goes from ACTIVE straight to PARK | `sequencer_bench_failures`, 92 failed checks |
+| patch | configuration | slip | caught by |
+|---|---|---|---|
+| `wake_detector_on_retonb.patch` | `ulvr_switch_driver` | wake detector of the switch driver on RETONB, in its schematic and layout alike | `switch_vvdd_wake` on the extracted driver, 21.2 to 23.4% against 95% min, every corner |
+| `header_regular_vt.patch` | `ulvr16x16` | header fingers placed as regular-threshold pFETs | `model_vdda_agreement`, 5596 to 742101% against 20% max, every corner |
+| `cell_feedback_regular_vt.patch` | `ulvr_cell` | feedback device drawn without its lvt implant | LVS |
+| `bank_row_via_one_track_off.patch` | `ulvr_bank` | row 6 joined to the predecoded track one pitch off (PL3 in place of PL2) | LVS, nets PL0 to PL3 unmatched |
+| `sequencer_skips_drain.patch` | `ulvr16x16` | sequencer goes from ACTIVE straight to PARK | `sequencer_bench_failures`, 92 failed checks |
 
 ## 4 Open items
 
@@ -177,36 +209,49 @@ Two items stand in `signoff/pending`. The Schmitt-trigger mode of the cell is
 out of reach with the specification's fixed feedback gate, shown by the
 analysis and three recorded attempts of design note 1.2. The pull-ups are
 pfet_01v8 and not the specification's pfet_01v8_lvt, for the reasons and runs
-of design note 1.1, which the datasheet also records.
+of design note 1.1, which the datasheet also records. The input registers,
+timing control and sequencer are not drawn yet, so the macro has no layout of
+its own and no abstract, and the wires from them to the bank are estimates.
 
 ## 5 CPU time
 
 The table gives the CPU time of one run of each bench in the last `.ci/run`
 on eight cores, taken as the time from the first to the last file of its run
-folder (one ngspice thread a run, several runs side by side). A macro run
-holds about 3.1 GB and a model run about 1.5 GB, so `make signoff` runs at
-most one run for every 3.6 GB of memory.
+folder (one ngspice thread a run, six runs side by side, so each run is
+slower than it would be alone). A macro run on the extracted bank holds
+3.35 GB (resident size of one retention run at tt), so `make signoff` runs at
+most one run for every 3.6 GB of memory, six on this 24 GB machine.
 
 | bench | runs in a sign-off | CPU time of one run |
 |---|---|---|
-| retention | 5 | 9.2 min (mean), 9.6 min (longest) |
-| leakage | 5 | 4.2 min (mean), 4.9 min (longest) |
-| access | 10 | 3.7 min |
-| active | 1 | 4.2 min |
-| model | 5, and 5 more for its planted fault | 1.6 min |
-| sense | 90 | 12 s |
-| switch_driver | 5, and 5 more for its planted fault | 6 s |
-| qsnm_ret | 156 | 0.7 s |
+| retention | 5 | 12.3 min (mean), 13.4 min (longest) |
+| leakage | 5 | 8.1 min (mean), 11.7 min (fs_hot) |
+| access | 10 | 5.2 min |
+| active | 1 | 3.8 min |
+| model | 5, and 5 more for its planted fault | 2.4 min |
+| sense | 90 | 13 s |
+| qsnm_ret | 156 | 1.0 s |
 | qsnm_read | 5 | 0.8 s |
 | logic | 1, and 1 more for its planted fault | 0.2 s |
-| flow | 1 | 66 s wall, 78 s CPU |
-| ulvr_cell.toml, whole | 1 | about 10 s |
-| ulvr_core.toml, whole | 1 | about 3 min |
+| flow | 1 | 88 s |
+| bank_leakage (`ulvr_bank`) | 5 | 157 s (mean), 322 s (fs_hot) |
+| core_leakage (`ulvr_core`) | 5 | 61 s |
+| column_read (`ulvr_column_slice`) | 5 | 39 s |
+| predecoder (`ulvr_predecoder`) | 5 | 19 s |
+| switch_driver (`ulvr_switch_driver`) | 5, and 5 more for its planted fault | 12 s |
+| row_slice (`ulvr_row_slice`) | 5 | 6 s |
 
-The runs of `signoff/ulvr16x16.toml` add up to about 145 CPU minutes with the
-planted faults, over the 120 CPU minutes budgeted for the whole run, because
-of the extracted core, the 60 sense runs of the worst-corner mismatch rows
-and the model with its fault. The last CI run (`.ci/run` in a fresh clone,
-eight cores) took 1642 s of wall time. The same `.ci/run` held to two cores
-(`taskset -c 0,1` with `JOBS=2`, fresh clone) took 4311 s and ended with the
-same verdicts.
+Alone, one retention run at ff_hot on the extracted bank takes 11.7 CPU
+minutes, against 9.6 minutes on the extracted core with the schematic
+periphery, and one access run at tt about 4.4 minutes. The whole run comes
+to 227 CPU minutes (the `user` time of `.ci/run`), against about 145 before
+the bank, and the last CI run (`.ci/run` in a fresh clone, eight cores, empty
+HOME) took 2758 s of wall time. That is 16 minutes over the 30-minute aim.
+ulvr16x16 alone takes 2200 s, because six memory-bound macro runs at a time
+carry 25 retention, leakage and access runs of 8 to 13 minutes each. The
+cuts tried, and the ones kept, are in design note 11.10: the column read
+without its write, and wider step limits on the retention and active
+benches. Every remaining macro run simulates what its row defines: the
+checkerboard written, held and read back, the 400 us leakage hold that the
+cold corners need to settle, and both reads of opposite data at both
+temperatures.
