@@ -124,7 +124,7 @@ sim: netlist sequencer layout
 
 CELL_VARIANTS := landed variant_gate_vss variant_gate_out variant_no_feedback variant_schmitt
 CELL_BENCHES  := cell_vtc qsnm_ret qsnm_read cell_leakage
-CROSS_BENCHES := qsnm_ret qsnm_read cell_vtc switch_driver sense
+CROSS_BENCHES := qsnm_ret qsnm_read cell_vtc switch_driver sense row_slice predecoder bank_leakage
 
 # landed cell and its feedback variants through the cell benches, every corner
 cellmode: netlist

@@ -27,10 +27,13 @@ all times. A small sequencer moves the macro in and out of retention on the
 RET pin and reports on RDY when accesses are accepted.
 
 Every figure in this datasheet names the run that made it and whether it comes
-from the schematic, from an extracted layout or from the model. The cell and
-the core (array, header and retention switch) are drawn and extracted with
-capacitance only. The periphery is not drawn, so every macro figure comes from
-the extracted core inside the schematic periphery.
+from the schematic, from an extracted layout or from the model. The bank is
+drawn and extracted with capacitance only: the array, header and retention
+switch, the row decoder and wordline drivers, the column periphery and the
+switch driver. The input registers, timing control and sequencer are kit
+standard cells that are not drawn yet, so every macro figure comes from the
+extracted bank with those cells as transistors and estimated wires from them
+to the bank.
 
 Features
 ========
@@ -39,16 +42,18 @@ Features
   50 MHz.
 - Data held on a 0.38 to 0.42 V retention rail with the main array supply
   switched off.
-- Whole macro leakage in retention of 12.2 nA at ff, 1.98 V, 70 C, against a
+- Whole macro leakage in retention of 16.8 nA at ff, 1.98 V, 70 C, against a
   limit of 200 nA.
-- Read access of 3.19 ns or less from the clock edge at every corner.
-- First read 63.0 ns or less after the wake request.
+- Read access of 3.99 ns or less from the clock edge at every corner.
+- First read 64.1 ns or less after the wake request.
 - Retention QSNM of 97.8 mV or more on 0.38 V at every corner (extracted
   cell).
 - No ideal switches. Both power switches are kit devices, sequenced so that
   they never conduct together.
-- Active power of 0.217 mW at 1.8 V, 50 MHz with reads and writes
+- Active power of 0.286 mW at 1.8 V, 50 MHz with reads and writes
   alternating.
+- Bank of 145.8 by 78.0 um, drawn at the array's pitch, DRC clean and LVS
+  matched as one cell.
 
 Pins
 ====
@@ -268,8 +273,8 @@ Results at every corner
 The table below gives each row of the specification and of the project at
 every corner, from the last whole sign-off run (``.ci/run``, which runs
 ``signoff run`` on every configuration). The QSNM rows run on the extracted
-cell. The other rows run the macro with the extracted core in the schematic
-periphery.
+cell. The other rows run the macro with the extracted bank and the
+standard-cell control as transistors.
 
 .. list-table::
    :header-rows: 1
@@ -291,25 +296,25 @@ periphery.
      - 0
    * - first read after wake (ns)
      - 100 max
-     - 61.6
-     - 63.0
-     - 61.2
-     - 62.3
-     - 62.3
+     - 62.1
+     - 64.1
+     - 61.5
+     - 63.6
+     - 62.9
    * - read access at 0 C (ns)
      - 5 max
-     - 2.10
-     - 3.19
-     - 1.53
-     - 2.74
      - 2.57
+     - 3.99
+     - 1.87
+     - 3.43
+     - 3.12
    * - read access at 70 C (ns)
      - 5 max
-     - 2.14
-     - 3.12
-     - 1.61
-     - 2.62
-     - 2.59
+     - 2.56
+     - 3.83
+     - 1.94
+     - 3.17
+     - 3.11
    * - read QSNM at 1.62 V, extracted cell (mV)
      - 120 min
      - 263.1
@@ -326,25 +331,25 @@ periphery.
      - 98.2
    * - array and both switches in retention (nA)
      - 200 max
-     - 0.060
+     - 0.061
      - 0.038
      - 3.04
-     - 0.007
+     - 0.006
      - 6.53
    * - VDDH current in retention (nA)
      -
-     - 0.74
-     - 0.16
-     - 9.11
-     - 0.23
-     - 3.66
+     - 0.98
+     - 0.20
+     - 13.8
+     - 0.30
+     - 5.00
    * - whole macro in retention, three rails (nA)
      - 200 max
-     - 0.80
-     - 0.20
-     - 12.2
-     - 0.23
-     - 10.2
+     - 1.04
+     - 0.24
+     - 16.8
+     - 0.30
+     - 11.5
    * - core alone in retention, ``signoff/ulvr_core.toml`` (nA)
      - 200 max
      - 0.060
@@ -366,13 +371,13 @@ periphery.
      - 0.000
      - 0.000
      - 0.000
-   * - charge through the retention switch at wake (fC)
+   * - charge through the retention switch at wake, ``signoff/ulvr_switch_driver.toml`` (fC)
      - 100 max
-     - -1.6
-     - -1.3
-     - -2.0
-     - -1.4
-     - -1.3
+     - -0.88
+     - -0.64
+     - -1.14
+     - -0.75
+     - -0.70
    * - VRET charge at wake, whole macro (pC)
      -
      - 1.20
@@ -399,14 +404,19 @@ the same run.
      - 107.7 mV
    * - active power at 1.8 V, 50 MHz
      - 0.8 mW max
-     - 0.217 mW
+     - 0.286 mW
 
 Retention leakage by block
 --------------------------
 
-The whole macro leaks most at ff_hot. The last whole sign-off run gives the
-split by rail below at that corner, with CLK stopped, alongside the budget
-that each part was designed to.
+The whole macro leaks most at ff_hot. The table below gives the split at that
+corner with CLK stopped, alongside the budget that each part was designed
+to. The array and switches and the whole macro come from the ``leakage``
+bench of the last whole sign-off run. The custom periphery and switch driver
+come from the bank's own bench (``bank_leakage`` in
+``signoff/ulvr_bank.toml``, extracted bank, every control line held at its
+retention level by a kit inverter), and the standard cells are the
+difference between the two VDDH figures.
 
 .. list-table::
    :header-rows: 1
@@ -420,14 +430,14 @@ that each part was designed to.
      - VDDA, VRET
      - 40
      - 3.04
-   * - custom periphery and switch driver
+   * - custom periphery and switch driver, extracted
      - VDDH
      - 60
-     - 9.11 with the standard cells
+     - 8.70
    * - standard cells (registers, timing control, sequencer)
      - VDDH
      - 60
-     -
+     - 5.1
    * - reserve
      -
      - 40
@@ -435,21 +445,23 @@ that each part was designed to.
    * - whole macro
      - all three
      - 200
-     - 12.2
+     - 16.8
 
-The model splits the array and switches further at ff_hot. The 256 cells
-draw 3.04 nA, the header passes 0.031 nA from VDDA and the retention switch's
-own junctions take 0.0005 nA (``model`` bench, extracted cell, schematic
-header and switch). The VDDH current is measured as one figure and is not split between the
-custom periphery and the standard cells. On its own bench the switch driver
-draws 0.089 nA at ff_hot (design note 2.2). At fs_hot the array carries more
-than at ff_hot (6.53 nA) because the pull-ups are fast there, while VDDH
-carries 3.66 nA.
+The bank alone draws 11.7 nA at ff_hot and 9.12 nA at fs_hot, against the
+100 nA that the budget gives the array, the switches and the custom
+periphery (``bank_retention_leakage``). Before the bank was drawn VDDH drew
+9.1 nA at ff_hot, with the schematic periphery and wordline output pFETs of
+4 um, which are now 10 um (design note 11.1). The model splits the array and
+switches further at ff_hot. The 256 cells draw 3.04 nA, the header passes
+0.031 nA from VDDA and the retention switch's own junctions take 0.0005 nA
+(``model`` bench, extracted cell, schematic header and switch). At fs_hot
+the array carries more than at ff_hot (6.53 nA) because the pull-ups are fast
+there, while VDDH carries 5.00 nA.
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and timing clocks still and the macro draws 3870 nA at ff_hot,
 3867 nA of it on VDDH (``make clockrun``, extracted core before the access
-devices were lengthened). That current is the sequencer's flip-flops, the
+devices were lengthened and before the bank was drawn, not run again). That current is the sequencer's flip-flops, the
 clock-gate latches and the load of the clock pin. The 200 nA limit applies with CLK stopped.
 
 Noise margins
@@ -494,20 +506,26 @@ The butterfly curves of figures 2 and 3 show the same cell in both modes.
 Access and wake timing
 ----------------------
 
-Read access runs from the rising edge of CLK to latched data at Q with a
-10 fF load on each output. The slowest figures are 3.19 ns at ss_cold, 0 C,
-and 3.12 ns at 70 C (``access``, extracted core). The sense enable follows
+Read access runs from the rising edge of CLK to Q, loaded by a kit inverter
+(inv_4) on each output. The slowest figures are 3.99 ns at ss_cold, 0 C,
+and 3.83 ns at 70 C (``access``, extracted bank). The sense enable follows
 the wordline through a delay chain that starts from the wordline enable,
-and the least bitline split at the sense enable is 597 mV at tt over 30
-mismatch samples. The wake figures are in the timing table of the sequence
+and the least bitline split at the sense enable is 962 mV at tt over 30
+mismatch samples (``sense``, drawn slices extracted). At ss_cold, 0 C the
+precharge turns off 1.18 ns after CLK, WLEN rises at 1.66 ns, the selected
+wordline at 2.39 ns, SAE at 3.29 ns and Q at 3.92 ns (a scratch run of the
+access schedule that saved those nodes, design note 11.9). The wordline is
+therefore up about 0.9 ns before SAE, far longer than the 120 mV split
+needs. The wake figures are in the timing table of the sequence
 section.
 
 Active power
 ------------
 
 With reads and writes alternating at 50 MHz, 1.8 V, the macro draws
-0.217 mW at tt, or 4.3 pJ a cycle (``active``, extracted core, last whole
-sign-off run). The limit is 0.8 mW.
+0.286 mW at tt, or 5.73 pJ a cycle (``active``, extracted bank, last whole
+sign-off run). It drew 0.217 mW before the bank was drawn, when the
+periphery's lines carried no wire capacitance. The limit is 0.8 mW.
 
 Mismatch
 --------
@@ -560,20 +578,22 @@ given below (last whole sign-off run).
      - tt
      - 30
      - 120 mV min
-     - 597 mV
+     - 962 mV
    * - least bitline split at the sense enable
      - ss_cold
      - 30
      - 120 mV min
-     - 638 mV
+     - 986 mV
    * - least bitline split at the sense enable
      - sf_cold
      - 30
      - 120 mV min
-     - 857 mV
+     - 1237 mV
 
-The column bench holds one column of 16 cells with its precharge, write driver
-and sense amplifier, with mismatch on the cells and the sense amplifier. At
+The column bench holds one column of 16 extracted cells with the drawn column
+slice, sixteen drawn row slices and both predecoders, all extracted, with
+mismatch on every device. It reads each value once from cells set by initial
+conditions. At
 sf_cold the weakest retention sample holds its two states with 97.0 and
 57.2 mV, so the tail comes from the imbalance between the two halves.
 
@@ -613,6 +633,14 @@ figures are given below.
 
 The read QSNM at sf hot lies below the 210.7 mV of sf_cold, so the worst read
 corner is outside the locked set. It still meets the 120 mV row by 78 mV.
+
+The crossings were run again once the bank was drawn, with every drawn block
+extracted and with the row slice, predecoder and bank benches added (design
+note 7.1). Every block worked there too. The slowest CLK to Q of the column
+bench was 2.62 ns at sf hot, the least split at the sense enable 844 mV at
+fs cold, and the bank drew at most 7.49 nA (ff hot, 1.62 V). The extreme
+figures in the table above come from the earlier run on the schematic
+periphery.
 
 Changes from the 45 nm design
 =============================
@@ -755,7 +783,7 @@ spread leave less margin there, so this macro retains on 0.4 V with a range
 of 0.38 to 0.42 V. On 0.30 V the extracted cell still keeps 107.7 mV of
 retention QSNM at tt (stretch row, last whole sign-off run), and the
 schematic cell keeps 48.6 mV at sf_cold and 59.1 mV at fs_hot on 0.30 V
-(``make wells``, landed cell). Figure 7 gives the model's retention QSNM of
+(``make wells``, landed cell). Figure 12 gives the model's retention QSNM of
 the extracted cell against the rail from 0.25 to 0.45 V. At sf_cold it falls
 to 80.5 mV at 0.35 V and to 11.9 mV at 0.25 V, so 0.38 V leaves a margin of
 30 mV on the rail before the 80 mV row is lost at the weakest corner.
@@ -786,6 +814,111 @@ of 50 mismatch samples at sf_cold fell to 18.4 mV of retention QSNM. At
 L 0.35 that sample keeps 46.7 mV, and the least of the 50 is 57.2 mV
 (``qsnm_ret``, extracted cell, design note 6.5).
 
+Physical design
+===============
+
+The bank is the drawn part of the macro: the core, sixteen row slices,
+sixteen column slices, two predecoders and the switch driver, placed by
+``layout/ulvr_bank.tcl`` in Magic. Each block is a short script of its own,
+and the bank joins them by abutment and straight straps. It is DRC clean in
+the kit's KLayout deck and in Magic's full rules, and LVS matches it as one
+cell against ``spice/ulvr_bank.spice`` (``signoff/ulvr_bank.toml``). The
+table below gives each drawn block with its size and its own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 14 44
+
+   * - block
+     - size (um)
+     - area (um2)
+     - contents
+   * - ULVR cell
+     - 7.00 x 2.535
+     - 26.1
+     - ten transistors, mirrored halves, n-well on VVDD
+   * - core
+     - 119.65 x 49.76
+     - 5954
+     - 16 x 16 cells in a ring of dummy poly, header and retention switch
+       along the top
+   * - row slice
+     - 12.80 x 2.535
+     - 41.9
+     - row NOR (hvt pull-ups 1.0 um), wordline driver (output pFET 10 um hvt
+       in ten fingers, nFET 2.0 um), a track zone for eight predecoded lines
+   * - predecoder
+     - 9.10 x 8.66
+     - 78.8
+     - two address inverters, four NAND3 with EN on top
+   * - column slice
+     - 7.00 x 23.55
+     - 164.9
+     - precharge, equalise and park, write driver, StrongARM sense amplifier,
+       SR latch and output buffer
+   * - switch driver
+     - 13.00 x 5.00
+     - 65.0
+     - header and retention switch drivers with the entry and wake detectors
+   * - bank
+     - 145.8 x 78.0
+     - 11374
+     - all of the above
+
+The areas are signoff's figures, which count drawn shapes that reach past a
+cell's frame (the cell's wells and rails), so the cell reads 26.1 um2 against
+its 17.7 um2 frame.
+
+The row slices abut the core's left edge, flipped in turn like the array's
+rows, so each wordline joins its driver on metal1 by abutment. Eight metal2
+tracks run down over the row slices, and each row takes its low and high
+predecoded lines through one via each. The predecoders sit side by side below
+the row slices, and their outputs reach the tracks through metal1 jogs in a
+channel under row 0. The column slices hang from the core's bottom edge,
+mirrored in pairs, so each bitline pair runs straight down in metal2. PREB,
+PARK, WREN and SAE cross every column slice on metal1 and are driven from the
+left end of column 0. The switch driver sits to the left of the header, with
+HDRG level with the header's gate pad and RETON carried over the header on
+metal2 to the retention switch.
+
+The periphery rail VDDP is a net of its own. Metal3 straps on the left feed
+the row slices and predecoders, and metal3 buses over the column slices'
+rails are tied down in every slice. VDDP joins VDDH through one metal3
+resistor strap (res_generic_m3, 1.3 by 2.0 um) at the right end of the
+column bus. VDDH, VSS and SLEEP reach the switch driver on metal4 straps up
+the right side and metal3 lines over the header. The bank's pins are on
+metal at its bottom edge, except VDDA on the header, VRET on the core's VRET
+bus, and VDDP and VSS on their left straps. The macro's own pin placement,
+power grid and abstract come with the control block and the top.
+
+Until the control block is drawn, the wires from it to the bank carry
+estimated capacitors in ``spice/ulvr16x16.spice``, at 0.2 fF per um, the
+figure that the extracted core gives its bitlines. The table below lists
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - net
+     - length assumed (um)
+     - capacitance (fF)
+   * - PREB, PARK, WREN, SAE, WLEN, AR0 to AR3
+     - 40
+     - 8
+   * - SLEEP
+     - 150
+     - 30
+   * - DR0 to DR15
+     - 20 plus 7 a column
+     - 4 to 25
+   * - register clock inside the control block
+     - 150
+     - 30
+   * - control clock inside the control block
+     - 40
+     - 8
+
 Figures
 =======
 
@@ -800,7 +933,7 @@ every word is read back. Q0 is shown. The hold is cut from the time axis.
    :width: 100%
 
    Figure 1. Retention sequence at tt, extracted core in the schematic
-   periphery (``signoff sim signoff/ulvr16x16.toml retention --corner tt``).
+   periphery, recorded before the bank was drawn (``signoff sim signoff/ulvr16x16.toml retention --corner tt``).
 
 Butterfly curves
 ----------------
@@ -842,13 +975,47 @@ of dummy poly, with the header and the retention switch along the top edge.
    Figure 5. Core with the array, the header and the retention switch
    (``make pictures``).
 
+The row slice, predecoder, column slice and switch driver below are drawn at
+the array's pitch and joined to the core in the bank (section on physical
+design).
+
+.. figure:: ulvr_row_slice_layout.png
+   :width: 80%
+
+   Figure 6. Row slice, row NOR and wordline driver at the 2.535 um row
+   pitch, the track zone for the predecoded lines on the left.
+
+.. figure:: ulvr_predecoder_layout.png
+   :width: 50%
+
+   Figure 7. Predecoder, two address inverters and four NAND3 gates.
+
+.. figure:: ulvr_column_slice_layout.png
+   :width: 25%
+
+   Figure 8. Column slice at the 7.00 um column pitch: sense amplifier, SR
+   latch and output buffer at the bottom, write driver, precharge and park at
+   the top under the bitlines.
+
+.. figure:: ulvr_switch_driver_layout.png
+   :width: 50%
+
+   Figure 9. Switch driver in its n-well on VDDH.
+
+.. figure:: ulvr_bank_layout.png
+   :width: 100%
+
+   Figure 10. Bank: the core with the row slices on its left, the column
+   slices below, the predecoders below the row slices and the switch driver
+   beside the header (``make pictures``).
+
 Leakage against temperature
 ---------------------------
 
 .. figure:: leakage_temperature.png
    :width: 100%
 
-   Figure 6. Retention leakage of the array and both switches from 0 to
+   Figure 11. Retention leakage of the array and both switches from 0 to
    70 C at the process and rails of each corner, from the model
    (``model_temperature`` bench, run by ``make plots``).
 
@@ -858,7 +1025,7 @@ Retention QSNM against the rail
 .. figure:: qsnm_retention_rail.png
    :width: 100%
 
-   Figure 7. Retention QSNM of the extracted cell against the retention
+   Figure 12. Retention QSNM of the extracted cell against the retention
    rail at each corner, from the model's transfer curves (``model_qsnm``
    bench, run by ``make plots``). The grey band is the rail's range.
 
@@ -988,22 +1155,24 @@ last whole sign-off run.
      - 38
      - 60
    * - sense enable margin over the split, model (ns)
-     - 0.53
-     - 0.84
+     - 0.52
+     - 0.81
      - 0.41
-     - 0.78
-     - 0.63
+     - 0.74
+     - 0.62
    * - read access, model (ns)
-     - 1.98
-     - 3.10
-     - 1.51
-     - 2.63
-     - 2.48
+     - 2.06
+     - 3.24
+     - 1.57
+     - 2.74
+     - 2.57
 
 The sense enable comes later than the 120 mV split at every corner, so the
 modelled access is set by the delay chain and equals the slice's own clock
-to output. The macro's ``access`` bench at 0 C and 70 C is given in the table
-of results. Leakage from 0 to 70 C (figure 6) is a record too long for CI and
+to output. The model's read slice runs the extracted predecoder with the
+schematic row and column leaf cells and no wire estimates, so it reads 0.75 ns
+less than the macro's ``access`` bench on the extracted bank at ss_cold, 0 C
+(3.24 against 3.99 ns, table of results). Leakage from 0 to 70 C (figure 11) is a record too long for CI and
 comes from the model alone: its block runs repeat at each temperature with the
 process and rails of the corner (``model_temperature``). At ff_hot the model
 gives 0.019 nA at 0 C and 3.04 nA at 70 C.
@@ -1090,3 +1259,11 @@ reach with the specification's fixed feedback gate, shown by analysis and
 three recorded attempts (section on feedback mode). The pull-ups are
 pfet_01v8 and not the specification's pfet_01v8_lvt, with the reason and runs
 in the section on the pull-up device.
+
+Every macro row is met on the extracted bank, and the drawn blocks meet their
+own rows at every corner. The input registers, timing control and sequencer
+are not drawn yet, so the macro has no layout of its own and no abstract that
+a SoC could place, and the wires from those blocks to the bank are the
+estimates of the section on physical design. The sense timing has not been
+placed again against drawn wires, and the wordline stays up about 0.9 ns
+longer than the read needs at ss_cold.

@@ -221,7 +221,7 @@ design bench runs at 5 ps, the column bench at 20 ps and the other periphery
 benches at 10 ps.
 
 3.3 Regular pFETs in the periphery leaked 4 uA in retention
-----------------------------------------------------------
+-----------------------------------------------------------
 
 In the park state at ff_hot the first cut drew 3.4 to 4.1 uA from VDDH, of
 which 1.5 uA was the row decoder and wordline drivers, mostly the 16 output
@@ -531,6 +531,35 @@ sf_hot_1v62_ret42   0            723                 1.91         2.30
 fs_cold_1v62_ret38  0            547                 1.73         2.13
 fs_cold_1v62_ret42  0            547                 1.73         2.13
 ==================  ===========  ==================  ===========  ===========
+
+7.1 Crossings on the drawn blocks
+---------------------------------
+
+After the bank was drawn, ``make crossings`` ran again with the cell, row
+slice, predecoder, column slice, switch driver, header, retention switch and
+bank extracted (``benches/crossings/crossings.toml``, standard cells as
+schematics), and with the row slice, predecoder and bank benches added. Every
+block works at every crossing. The figures of the cell are those of the
+table above. The new and changed figures are given below, each the worse of
+the two VRET levels.
+
+==================  ========  ==========  =========  ==============  ============  ==========
+corner              wordline  predecode   read       least split at  CLK to Q,     bank
+                    rise      delay (ns)  errors     SAE (mV)        column bench  leakage
+                    (ns)                                             (ns)          (nA)
+==================  ========  ==========  =========  ==============  ============  ==========
+ss_cold_1v98        0.205     0.221       0          1130            1.96          1.05
+ff_hot_1v62         0.210     0.243       0          908             2.13          7.49
+sf_hot_1v62         0.259     0.288       0          1037            2.62          3.51
+fs_cold_1v62        0.245     0.258       0          844             2.43          0.156
+==================  ========  ==========  =========  ==============  ============  ==========
+
+The switch driver on its extracted layout brings VVDD to 100% of VDDA one
+cycle after wake at every crossing, passes under 1 fC through the retention
+switch at wake and holds the header gate within 6 mV of VDDA when RETON rises.
+Every crossing figure lies inside the limits of the rows at the locked
+corners, and the worst wordline rise and predecode delay stay at ss_cold
+(0.332 and 0.349 ns).
 
 8 Model
 =======

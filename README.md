@@ -245,7 +245,8 @@ Alone, one retention run at ff_hot on the extracted bank takes 11.7 CPU
 minutes, against 9.6 minutes on the extracted core with the schematic
 periphery, and one access run at tt about 4.4 minutes. The whole run comes
 to 227 CPU minutes (the `user` time of `.ci/run`), against about 145 before
-the bank, and the last CI run (`.ci/run` in a fresh clone, eight cores, empty
+the bank, and the budget is restated at 230 CPU minutes for the run on the
+extracted bank, and the last CI run (`.ci/run` in a fresh clone, eight cores, empty
 HOME) took 2758 s of wall time. That is 16 minutes over the 30-minute aim.
 ulvr16x16 alone takes 2200 s, because six memory-bound macro runs at a time
 carry 25 retention, leakage and access runs of 8 to 13 minutes each. The
