@@ -149,10 +149,24 @@ below.
    * - ACTIVE
      - the next edge
      - the park is released, precharge resumes and RDY rises
+   * - RESET
+     - RSTN falls, at once
+     - RDY falls and the header is turned on, with the park left off
+   * - ACTIVE
+     - the next edge after the synchroniser releases
+     - RDY rises
 
 Accesses presented while RDY is low are ignored. CLK must run during entry and
 wake. The input registers are held cleared from PARK to WAKE and their clocks
 are gated, so the state in retention does not depend on the pins.
+
+RSTN clears RDY at once and turns the header on, but it never parks the
+bitlines. An access accepted at the edge before RSTN fell can still have its
+wordline open, and the park devices would empty both bitlines under it, so
+that access completes and returns its data. The park stays off while RSTN is
+low. RDY rises at the third edge after RSTN rises, and CLK must run for
+that. The data is kept through a reset in every state, including one that
+arrives in retention.
 
 Retention sequence and timing
 -----------------------------
@@ -199,7 +213,7 @@ the schematic periphery).
      - mV
 
 The edges of the retention bench at tt show the sequence in figure 1. After
-reset the sequencer sits in WAKE, and RDY rises at 90.3 ns, one edge after
+reset the sequencer sits in RESET, and RDY rises at 90.3 ns, one edge after
 the reset synchroniser releases. RET
 rises at 390.6 ns and is sampled at the edge of 410 ns, where RDY falls. Two
 edges later VVDD starts to fall (451.8 ns) and it is within 10 mV of VRET at
@@ -1189,7 +1203,10 @@ and when an accepted access meets parked bitlines or an unsettled VVDD. The
 self-checking bench walks power-up, entry, 1 us of retention with the clock
 stopped, wake and read-back, RET dropped in DRAIN, PARK and SLEEP,
 back-to-back requests, accesses on the RET edge, writes attempted while RDY
-is low, and RET held through reset from ACTIVE and from RETAIN. A reset test
+is low, RET held through reset from ACTIVE and from RETAIN, and RSTN asserted
+during a read and a write in ACTIVE, during a write in DRAIN and in PARK,
+SLEEP, RETAIN and WAKE. A monitor fails every rise of PARK away from a clock
+edge. A reset test
 drives RSTN with the clock running and RET at both levels and counts every
 unknown output. The figures below come from the ``logic`` bench
 (``python3 -m ulvr.logic``) in the last whole sign-off run, and the planted
@@ -1212,8 +1229,9 @@ fault from the same run.
      -
      - 92
 
-Reset puts the sequencer in WAKE, so RDY stays low through reset and rises
-one edge after its release (design note 9.1).
+Reset puts the sequencer in RESET, which holds RDY low and the park off
+through reset, and RDY rises one edge after its release (design notes 9.1
+and 9.6).
 
 Physical flow
 =============

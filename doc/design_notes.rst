@@ -675,6 +675,29 @@ there, so it runs with ``make -f`` from the run folder with WORK_HOME under
 it. Hold repair added eight delay cells for the 0.3 ns output hold and the
 reset synchroniser paths.
 
+9.6 Reset parked the bitlines under an open wordline
+----------------------------------------------------
+
+The fix of note 9.1 made the reset land in WAKE, whose PARK bit is set, so
+RSTN raised PARK asynchronously. An access accepted at the last edge can
+still have its wordline open at that moment. The park devices empty a
+bitline in about 0.2 ns, while the wordline falls only after the control and
+decoder stages, so the open row sees both bitlines low. Two review runs on
+the extracted bank at VDDH read every word back after such a reset, because
+the window is short there, but it grows at a lower periphery supply. The
+logic bench now asserts RSTN 1.5 ns after an accepted read and write in
+ACTIVE, after a write sampled on the RET edge in DRAIN, and in PARK, SLEEP,
+RETAIN and WAKE, and flags every rise of PARK away from a clock edge. Against
+the WAKE reset it found 116 failures and the model lost its data at the
+reads and writes in flight. The reset now lands in a state of its own,
+RESET (RDY, PARK and SLEEP low), which leaves for ACTIVE at the first edge
+after release. PARK therefore rises only at an edge, the access in flight
+completes, and the header turns on at once as before. A reset from PARK,
+SLEEP, RETAIN or WAKE drops PARK for the reset, which starts the precharge
+while the wordlines stay low, because no access is accepted while RDY is
+low. The planted
+fault ``tests/faults/sequencer_reset_parks.patch`` restores the WAKE reset.
+
 10 Datasheet benches
 ====================
 
@@ -842,3 +865,57 @@ minutes, and is kept. The access bench with 0.5 ns read 4.25 ns at ss_cold,
 0 C against 3.99 ns, so it keeps 0.1 ns. The leakage bench with 500 ns in
 place of 200 ns moved its fs_hot figures by up to 2.5% and its settling
 windows by a factor of two, so it keeps 200 ns.
+
+11.11 Profile of the macro benches and device bypass
+----------------------------------------------------
+
+Each macro bench was profiled with ``rusage all`` at tt and at the corner of
+its worst figure, with and without ``.option bypass=1``, on the extracted
+bank, six runs side by side (``signoff sim`` on scratch copies of the decks,
+not kept). In a retention run at tt, 31 s of 739 s went to expanding the
+deck and 694 s to the transient, of which 472 s loaded the devices, 151 s
+factored the matrix and 24 s checked truncation, over 3,283 accepted and 576
+rejected time points and 20,071 iterations. The table below gives the CPU
+time of one run and its figure before and after bypass.
+
+==============  =========  ===========  ===========  ======================  ======================
+bench           corner     CPU before   CPU with     figure before           figure with bypass
+                           (s)          bypass (s)
+==============  =========  ===========  ===========  ======================  ======================
+retention       tt         742          633          first read 62.103 ns    62.093 ns
+retention       ss_cold    774          656          first read 64.146 ns    64.189 ns
+access          tt         311          277          2.5629 ns               2.5624 ns
+access          ss_cold    306          277          3.9888 ns               4.0013 ns
+active          tt         250          216          0.2864 mW               0.2855 mW
+leakage         ff_hot     340          286          3.044 nA                3.044 nA
+leakage         fs_hot     457          528          6.532 nA                6.538 nA
+leakage         tt         335          281          0.061 nA                0.060 nA
+==============  =========  ===========  ===========  ======================  ======================
+
+The retention, access and active benches keep bypass. The VRET charge at
+wake moved from 1.2024 to 1.2023 pC at tt and VVDD less VRET from 0.028 to
+0.034 mV, against a 10 mV limit. The leakage bench does not. Bypass skips
+devices whose terminals have moved less than its tolerance, which is what
+the PD1-PD2 nodes do for hundreds of microseconds at the cold corners. At tt
+the settled window came three windows later, and in a run at sf_cold with
+bypass and the trial stop described below the window averages stepped
+unevenly and two of them agreed within 2% at 2.56 nA, where the bench
+without bypass settles smoothly at 0.044 nA.
+
+The leakage runs spend 88 to 295 s in their operating point, against under
+10 s for the retention run. The operating point enforces the 512 initial
+conditions that set the checkerboard, and ngspice clears the row of each such
+node by a pass over every node of the circuit at every iteration
+(``ZeroNoncurRow`` in its source), so each iteration costs 0.8 to 1.6 s on
+the macro against 0.04 s without them. Setting
+only the high node of each cell halved that cost per iteration, but the
+operating point then failed to converge directly at ff_hot and tt and went
+through gmin stepping (219 iterations and 159 s at ff_hot), so the preset
+keeps both nodes. Two cuts were tried on the access bench at ss_cold: a
+0.5 ns step limit with ``trtol=1`` read 3.9713 ns in 264 s and a 0.25 ns limit
+read 4.1828 ns in 204 s, against 4.0013 ns in 277 s with the 0.1 ns limit
+and bypass, so the 0.1 ns limit stays. A leakage hold that stops once two
+windows agree within 1% was tried as well. Its stop was judged from ngspice's
+own window averages, whose edges fall on 200 ns steps, and at ss_cold it
+stopped where the post's exact windows did not agree within 2%, so the hold
+stays at 400 us.

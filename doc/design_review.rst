@@ -267,3 +267,51 @@ answered with them. The two below concern the bank.
        30-minute aim on eight cores is recorded in the README.
      - README, CPU time of each bench and the wall time of the last CI run
        on eight cores and on two.
+
+3 Findings on the bank as drawn and the low-voltage mode
+========================================================
+
+The drawn bank was reviewed again with its sign-off run profiled, and the
+plan of the low-voltage mode was read by a reviewer who had no part in it.
+The two findings below are answered now. R24, R25, R27 and R28 concern the
+low-voltage mode and are answered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - The whole run took 2758 s on eight cores and about 227 CPU minutes,
+       over the 30-minute aim, and a macro run is almost all transient: a
+       retention run at tt spent 472 of its 739 CPU seconds loading devices.
+     - medium
+     - Each macro bench was profiled with ``rusage all`` and run with device
+       bypass at tt and at the corner of its worst figure. The retention,
+       access and active benches keep bypass, which saves 10 to 15% of each
+       run. The leakage bench keeps neither bypass, which disturbs its slow
+       settling, nor a hold that stops once settled, and the operating point
+       that its initial conditions make slow stays (design note 11.11). The
+       overrun of the aim is recorded in the README.
+     - Design note 11.11, with the profile and the table of CPU time and
+       figures before and after, and the README's CPU time of each bench and
+       wall time of CI.
+   * - R26
+     - RSTN cleared the reset synchroniser at once and the state register
+       landed in WAKE, whose PARK bit is set, so the park devices could
+       empty both bitlines under the wordline of an access accepted at the
+       last edge.
+     - medium
+     - The reset lands in RESET, with RDY, PARK and SLEEP low, and leaves
+       for ACTIVE one edge after release. PARK rises only at a clock edge
+       and the access in flight completes (design note 9.6).
+     - ``logic`` bench: a monitor fails every rise of PARK away from a clock
+       edge, and RSTN is asserted during a read and a write in ACTIVE, a
+       write in DRAIN and in PARK, SLEEP, RETAIN and WAKE, each followed by
+       a read of every word. Planted fault
+       ``tests/faults/sequencer_reset_parks.patch``. The run at VDDM comes
+       with the low-voltage mode.

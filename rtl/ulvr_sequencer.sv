@@ -27,7 +27,8 @@ module ulvr_sequencer (
         PARK   = 4'b0_1_0_0,
         SLEEP  = 4'b0_1_1_0,
         RETAIN = 4'b0_1_1_1,
-        WAKE   = 4'b0_1_0_1
+        WAKE   = 4'b0_1_0_1,
+        RESET  = 4'b0_0_0_1
     } state_t;
 
     (* fsm_encoding = "none" *) state_t state;
@@ -64,6 +65,7 @@ module ulvr_sequencer (
             SLEEP:             next_state = RETAIN;
             RETAIN:  if (!ret) next_state = WAKE;
             WAKE:              next_state = ACTIVE;
+            RESET:             next_state = ACTIVE;
             default:           next_state = WAKE;
         endcase
     end
@@ -71,12 +73,15 @@ module ulvr_sequencer (
     // ------------------------------------------------------------------------
     // State register
     // ------------------------------------------------------------------------
-    // Reset lands in WAKE, not ACTIVE. A reset in RETAIN then turns the
-    // header on with RDY still low, and RDY rises one edge after release,
-    // once VVDD has settled.
+    // Reset lands in RESET, which clears RDY and SLEEP and leaves the park
+    // off. PARK must never rise between edges, because an access accepted at
+    // the last edge may still have its wordline open, and the park devices
+    // would empty both bitlines under it. A reset in RETAIN turns the header
+    // on at once, and the synchroniser holds RDY low for at least two full
+    // clock periods after that, far longer than VVDD takes to settle.
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) state <= WAKE;
+        if (!reset_n) state <= RESET;
         else          state <= next_state;
 
     assign rdy   = state[3];

@@ -11,6 +11,7 @@ module ulvr_sequencer_tb;
     localparam realtime WAKE_LIMIT_NS = 100.0;
     localparam int      LONGEST_PATH  = 5;
     localparam int      RESET_EDGES   = 3;
+    localparam realtime RESET_AFTER_NS = 0.5;
 
     logic        clk      = 1'b0;
     logic        clock_on = 1'b1;
@@ -60,6 +61,16 @@ module ulvr_sequencer_tb;
     function automatic string outputs();
         return $sformatf("rdy %b park %b sleep %b", rdy, model.park, model.sleep);
     endfunction
+
+    // PARK may rise only at a clock edge, since between edges an accepted
+    // access can have its wordline open.
+    realtime last_edge = -1.0;
+
+    always @(posedge clk) last_edge = $realtime;
+
+    always @(posedge model.park)
+        check($realtime == last_edge,
+              $sformatf("PARK rose %.2f ns after the last clock edge", $realtime - last_edge));
 
     task automatic expect_outputs(input logic [2:0] want, input string state);
         check({rdy, model.park, model.sleep} === want,
@@ -359,6 +370,80 @@ module ulvr_sequencer_tb;
         end_scenario("RET held through reset in RETAIN");
     endtask
 
+    // Reset asserted 0.5 ns after the wordline of the last accepted access
+    // opens, or at the same point of the cycle in a state without one. RDY
+    // and SLEEP must clear at once, the access must complete and every word
+    // must read back.
+    task automatic reset_now(input string where);
+        #(RESET_AFTER_NS);
+        rstn = 1'b0;
+        #0.1;
+        check(rdy === 1'b0 && model.sleep === 1'b0,
+              $sformatf("reset in %s: RDY and SLEEP not cleared at once, %s", where, outputs()));
+    endtask
+
+    task automatic release_reset(input string where);
+        tick(2);
+        en   = 1'b0;
+        rstn = 1'b1;
+        wait_outputs(3'b100, RESET_EDGES, $sformatf("ACTIVE after a reset in %s", where));
+        read_all($sformatf("after a reset in %s", where));
+        end_scenario($sformatf("reset in %s", where));
+    endtask
+
+    task automatic reset_in_every_state();
+        string      names  [4] = '{"PARK", "SLEEP", "RETAIN", "WAKE"};
+        logic [2:0] states [4] = '{3'b010, 3'b011, 3'b011, 3'b010};
+        logic [3:0] word;
+
+        // read in flight
+        begin_scenario();
+        word = 4'd11;
+        wait_ready("the read cut by reset");
+        {en, we, a} = {1'b1, 1'b0, word};
+        tick();
+        en = 1'b0;
+        reset_now("ACTIVE during a read");
+        #(PERIOD / 2 - DRIVE_NS - RESET_AFTER_NS - 0.1);
+        check(q === expected[word],
+              $sformatf("read in flight at reset gave %h, expected %h", q, expected[word]));
+        release_reset("ACTIVE during a read");
+
+        // write in flight
+        begin_scenario();
+        write_word(4'd12, 16'h7e81);
+        reset_now("ACTIVE during a write");
+        release_reset("ACTIVE during a write");
+
+        // write sampled on the RET edge, in flight in DRAIN
+        begin_scenario();
+        wait_ready("the write cut by reset in DRAIN");
+        {en, we, a, d} = {1'b1, 1'b1, 4'd13, 16'h3cc3};
+        expected[13] = 16'h3cc3;
+        ret = 1'b1;
+        tick();
+        {en, ret} = 2'b00;
+        expect_outputs(3'b000, "DRAIN before reset");
+        reset_now("DRAIN during a write");
+        release_reset("DRAIN during a write");
+
+        // the states of entry and wake
+        for (int step = 0; step < 4; step++) begin
+            begin_scenario();
+            write_word(4'd14, 16'h0ff0 ^ 16'(step));
+            ret = 1'b1;
+            tick(step + 2);
+            if (step == 3) begin
+                ret = 1'b0;
+                tick();
+            end
+            ret = 1'b0;
+            expect_outputs(states[step], $sformatf("%s before reset", names[step]));
+            reset_now(names[step]);
+            release_reset(names[step]);
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
@@ -371,6 +456,7 @@ module ulvr_sequencer_tb;
         access_on_ret_edge();
         access_while_not_ready();
         ret_through_reset();
+        reset_in_every_state();
 
         $display("bench_failures = %0d", failures);
         $display("bench_checks = %0d", checks);
