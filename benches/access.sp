@@ -7,6 +7,9 @@
 
 * The crossings need the 0.1 ns step limit. At 0.5 ns the access at
 * ss_cold, 0 C read 4.25 ns against 3.99 ns.
+* Device bypass spares 10% of the run and moved the access at ss_cold by
+* 12 ps.
+.option bypass=1
 .tran 0.02n {tstop} 0 0.1n
 
 .control

@@ -7,6 +7,8 @@
 
 * Power is an integral of the supply currents, so a 0.5 ns step limit
 * reads within 0.4% of a 0.1 ns one at tt in 40% less time.
+* Device bypass spares 14% of the run and reads 0.3% lower at tt.
+.option bypass=1
 .tran 0.02n {tstop} 0 0.5n
 
 .control

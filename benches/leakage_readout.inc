@@ -5,6 +5,9 @@
 * Gear integration, because trapezoidal steps of 200 ns ring on the supply
 * currents and their window averages no longer cancel.
 .option gmin=1e-15 method=gear
+
+* No device bypass here. It skips the slow creep of the PD1-PD2 nodes, and
+* with it the window averages wandered at tt and sf_cold.
 .tran 0.1n {tstop} 0 200n
 
 .control

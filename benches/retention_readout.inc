@@ -8,6 +8,10 @@
 
 * A 4 ns step limit reads every figure within 0.1% of a 1 ns limit at tt
 * and spares 17% of the run, most of it in the 1 us hold.
+* Device bypass spares 15% of the run. At tt and ss_cold it moved the first
+* read, the VRET charge and the peaks by less than 0.3%, and VVDD less VRET
+* (a few hundredths of a mV) by 0.01 mV.
+.option bypass=1
 .tran 0.1n {tstop} 0 4n
 
 .control
