@@ -255,17 +255,24 @@ module ulvr_sequencer_tb;
         end_scenario("back-to-back requests");
     endtask
 
+    // Presents a write with RET and returns just after the edge that samples
+    // both, with EN and RET still high.
+    task automatic write_on_ret_edge(input logic [3:0] address, input logic [15:0] data,
+                                     input string why);
+        wait_ready(why);
+        {en, we, a, d} = {1'b1, 1'b1, address, data};
+        expected[address] = data;
+        ret = 1'b1;
+        tick();
+    endtask
+
     task automatic access_on_ret_edge();
         int accepted;
         int refused;
         begin_scenario();
 
         // write sampled on the RET edge, then one attempt at the next edge
-        wait_ready("the RET-edge write");
-        {en, we, a, d} = {1'b1, 1'b1, 4'd5, 16'hbeef};
-        expected[5] = 16'hbeef;
-        ret = 1'b1;
-        tick();
+        write_on_ret_edge(4'd5, 16'hbeef, "the RET-edge write");
         expect_outputs(3'b000, "DRAIN after the RET-edge write");
         refused = model.refused;
         {en, we, a, d} = {1'b1, 1'b1, 4'd7, ~expected[7]};
@@ -417,11 +424,7 @@ module ulvr_sequencer_tb;
 
         // write sampled on the RET edge, in flight in DRAIN
         begin_scenario();
-        wait_ready("the write cut by reset in DRAIN");
-        {en, we, a, d} = {1'b1, 1'b1, 4'd13, 16'h3cc3};
-        expected[13] = 16'h3cc3;
-        ret = 1'b1;
-        tick();
+        write_on_ret_edge(4'd13, 16'h3cc3, "the write cut by reset in DRAIN");
         {en, ret} = 2'b00;
         expect_outputs(3'b000, "DRAIN before reset");
         reset_now("DRAIN during a write");
