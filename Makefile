@@ -185,8 +185,9 @@ pending:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# A macro run holds about 3.1 GB, so the run count follows memory as well as cores.
-JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 3.6))))")
+# A macro run holds about 3.4 GB, so the run count follows memory as well as
+# the cores that this process may use.
+JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.6))))")
 
 signoff: netlist sequencer layout
 	@for config in $(CONFIGS); do \

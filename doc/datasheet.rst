@@ -42,10 +42,10 @@ Features
   50 MHz.
 - Data held on a 0.38 to 0.42 V retention rail with the main array supply
   switched off.
-- Whole macro leakage in retention of 16.8 nA at ff, 1.98 V, 70 C, against a
+- Whole macro leakage in retention of 16.7 nA at ff, 1.98 V, 70 C, against a
   limit of 200 nA.
 - Read access of 3.99 ns or less from the clock edge at every corner.
-- First read 64.1 ns or less after the wake request.
+- First read 63.7 ns or less after the wake request.
 - Retention QSNM of 97.8 mV or more on 0.38 V at every corner (extracted
   cell).
 - No ideal switches. Both power switches are kit devices, sequenced so that
@@ -176,8 +176,8 @@ From the wake request the macro passes through WAKE and one ACTIVE cycle, and
 the read presented at the following edge has its data about 2 to 3 ns later.
 VVDD has one cycle to rise before the park is released and two before the
 first wordline. The timing figures are listed below (``retention`` and
-``switch_driver`` benches in the last whole sign-off run, extracted core in
-the schematic periphery).
+``switch_driver`` benches in the last whole sign-off run, extracted bank,
+standard-cell control as transistors).
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ the schematic periphery).
      - edges
    * - wake request to first correct word at Q
      -
-     - 63.0
+     - 63.7
      - ns
    * - limit on the figure above (specification)
      -
@@ -209,7 +209,7 @@ the schematic periphery).
      - ns
    * - VVDD minus VRET before wake
      -
-     - 0.062
+     - 0.072
      - mV
 
 The edges of the retention bench at tt show the sequence in figure 1. After
@@ -311,9 +311,9 @@ standard-cell control as transistors.
    * - first read after wake (ns)
      - 100 max
      - 62.1
-     - 64.1
+     - 63.7
      - 61.5
-     - 63.6
+     - 63.2
      - 62.9
    * - read access at 0 C (ns)
      - 5 max
@@ -326,8 +326,8 @@ standard-cell control as transistors.
      - 5 max
      - 2.56
      - 3.83
-     - 1.94
-     - 3.17
+     - 1.95
+     - 3.16
      - 3.11
    * - read QSNM at 1.62 V, extracted cell (mV)
      - 120 min
@@ -348,21 +348,21 @@ standard-cell control as transistors.
      - 0.061
      - 0.038
      - 3.04
-     - 0.006
+     - 0.044
      - 6.53
    * - VDDH current in retention (nA)
      -
-     - 0.98
+     - 0.96
      - 0.20
-     - 13.8
+     - 13.6
      - 0.30
-     - 5.00
+     - 4.93
    * - whole macro in retention, three rails (nA)
      - 200 max
-     - 1.04
+     - 1.03
      - 0.24
-     - 16.8
-     - 0.30
+     - 16.7
+     - 0.34
      - 11.5
    * - core alone in retention, ``signoff/ulvr_core.toml`` (nA)
      - 200 max
@@ -373,11 +373,11 @@ standard-cell control as transistors.
      - 6.53
    * - VVDD minus VRET before wake (mV)
      - 10 max
-     - 0.028
-     - 0.062
+     - 0.034
+     - 0.072
      - 0.002
-     - 0.051
-     - 0.003
+     - 0.052
+     - 0.000
    * - largest parked bitline (mV)
      - 10 max
      - 0.000
@@ -451,7 +451,7 @@ difference between the two VDDH figures.
    * - standard cells (registers, timing control, sequencer)
      - VDDH
      - 60
-     - 5.1
+     - 4.9
    * - reserve
      -
      - 40
@@ -459,7 +459,7 @@ difference between the two VDDH figures.
    * - whole macro
      - all three
      - 200
-     - 16.8
+     - 16.7
 
 The bank alone draws 11.7 nA at ff_hot and 9.12 nA at fs_hot, against the
 100 nA that the budget gives the array, the switches and the custom
@@ -470,7 +470,7 @@ switches further at ff_hot. The 256 cells draw 3.04 nA, the header passes
 0.031 nA from VDDA and the retention switch's own junctions take 0.0005 nA
 (``model`` bench, extracted cell, schematic header and switch). At fs_hot
 the array carries more than at ff_hot (6.53 nA) because the pull-ups are fast
-there, while VDDH carries 5.00 nA.
+there, while VDDH carries 4.93 nA.
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and timing clocks still and the macro draws 3870 nA at ff_hot,
@@ -1221,13 +1221,16 @@ fault from the same run.
      - result
    * - bench failures
      - 0
-     - 0 in 426 checks
+     - 0 in 710 checks
    * - outputs unknown after reset
      - 0
      - 0
    * - bench failures with DRAIN skipped on entry (planted fault)
      -
-     - 92
+     - 208
+   * - bench failures with the reset landing in WAKE (planted fault)
+     -
+     - 116
 
 Reset puts the sequencer in RESET, which holds RDY low and the park off
 through reset, and RDY rises one edge after its release (design notes 9.1

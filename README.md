@@ -35,7 +35,8 @@ are standard cells that are not drawn yet.
 ## 1 Results
 
 The tables below give the figures of the last whole sign-off run (`.ci/run`
-in a fresh clone of the commit that adds the wider step limits, which calls
+in a fresh clone of the commit that gives the sequencer its RESET state and
+the macro benches device bypass, which calls
 `make test` and so `signoff run` on each configuration in signoff/). The
 cell, the core, the slices, the switch driver and the whole bank are drawn in
 Magic and judged on their extracted netlists (capacitance only). The macro
@@ -49,15 +50,15 @@ The first table gives each row at every corner.
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | checkerboard_retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| first_read_after_wake (ns) | 100 max | 62.1 | 64.1 | 61.5 | 63.6 | 62.9 |
+| first_read_after_wake (ns) | 100 max | 62.1 | 63.7 | 61.5 | 63.2 | 62.9 |
 | read_access at 0 C (ns) | 5 max | 2.57 | 3.99 | 1.87 | 3.43 | 3.12 |
-| read_access at 70 C (ns) | 5 max | 2.56 | 3.83 | 1.94 | 3.17 | 3.11 |
+| read_access at 70 C (ns) | 5 max | 2.56 | 3.83 | 1.95 | 3.16 | 3.11 |
 | read_qsnm at 1.62 V (mV), extracted cell | 120 min | 263.1 | 289.7 | 230.8 | 210.7 | 303.6 |
 | retention_qsnm on 0.38 V (mV), extracted cell | 80 min | 146.7 | 145.6 | 133.0 | 97.8 | 98.2 |
-| retention_leakage, array and both switches (nA) | 200 max | 0.061 | 0.038 | 3.04 | 0.006 | 6.53 |
-| VDDH current in retention (nA) | | 0.98 | 0.20 | 13.8 | 0.30 | 5.00 |
-| macro_retention_leakage, all three rails (nA) | 200 max | 1.04 | 0.24 | 16.8 | 0.30 | 11.5 |
-| VVDD minus VRET before wake (mV) | 10 max | 0.028 | 0.062 | 0.002 | 0.051 | 0.003 |
+| retention_leakage, array and both switches (nA) | 200 max | 0.061 | 0.038 | 3.04 | 0.044 | 6.53 |
+| VDDH current in retention (nA) | | 0.96 | 0.20 | 13.6 | 0.30 | 4.93 |
+| macro_retention_leakage, all three rails (nA) | 200 max | 1.03 | 0.24 | 16.7 | 0.34 | 11.5 |
+| VVDD minus VRET before wake (mV) | 10 max | 0.034 | 0.072 | 0.002 | 0.052 | 0.000 |
 | largest parked bitline (mV) | 10 max | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | VRET charge at wake, whole macro (pC) | | 1.20 | 0.95 | 1.46 | 0.92 | 1.17 |
 | core_retention_leakage, core alone (nA) | 200 max | 0.060 | 0.0011 | 3.04 | 0.012 | 6.53 |
@@ -69,6 +70,13 @@ whose gates sit on VRET (design note 2.3). Against the run before the bank
 was drawn (extracted core, schematic periphery), read access at ss_cold, 0 C
 rose from 3.19 to 3.99 ns, the VDDH current at ff_hot from 9.1 to 13.8 nA and
 the first read after wake at ss_cold from 63.0 to 64.1 ns (design note 11.9).
+Against the run before the RESET state and device bypass, the first read
+after wake at ss_cold fell from 64.1 to 63.7 ns and the leakage of the array
+and switches at sf_cold rose from 0.006 to 0.044 nA. The leakage bench has no
+bypass, so the latter moved with the reset, which now leaves the bitlines
+precharged until the first edge. It is a window of a few tens of
+picoamperes in a current that settles for more than 100 us at that corner
+(design note 5.2).
 
 The second table gives the rows that are judged at the typical corner only.
 
@@ -80,7 +88,7 @@ The second table gives the rows that are judged at the typical corner only.
 | retention_qsnm_300mv (stretch), extracted cell | 40 mV min | 107.7 mV |
 | least bitline split at SAE over the 30 samples (mV) | 120 min | 962 |
 | active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.286 mW |
-| sequencer_bench_failures, Icarus | 0 | 0 of 426 checks |
+| sequencer_bench_failures, Icarus | 0 | 0 of 710 checks |
 | sequencer_reset_unknowns, Icarus | 0 | 0 |
 | sequencer_route_violations, OpenROAD on sky130hd | 0 | 0 |
 | sequencer_slack_slow, ss -40 C 1.60 V, 5% derate (ns) | 0 min | 0.639 (hold) |
@@ -191,7 +199,7 @@ failed is listed in `signoff/pending` with its reason. The last CI run ended
 `SIGNOFF PASS` on all eight configurations, and `make test` closes its log
 with the list in `signoff/pending`.
 
-Five planted faults are `[[fault]]` entries, each a patch in `tests/faults/`
+Six planted faults are `[[fault]]` entries, each a patch in `tests/faults/`
 that signoff applies to a copy of the project. The last CI run caught every
 one, as the table shows.
 
@@ -201,7 +209,8 @@ one, as the table shows.
 | `header_regular_vt.patch` | `ulvr16x16` | header fingers placed as regular-threshold pFETs | `model_vdda_agreement`, 5596 to 742101% against 20% max, every corner |
 | `cell_feedback_regular_vt.patch` | `ulvr_cell` | feedback device drawn without its lvt implant | LVS |
 | `bank_row_via_one_track_off.patch` | `ulvr_bank` | row 6 joined to the predecoded track one pitch off (PL3 in place of PL2) | LVS, nets PL0 to PL3 unmatched |
-| `sequencer_skips_drain.patch` | `ulvr16x16` | sequencer goes from ACTIVE straight to PARK | `sequencer_bench_failures`, 92 failed checks |
+| `sequencer_skips_drain.patch` | `ulvr16x16` | sequencer goes from ACTIVE straight to PARK | `sequencer_bench_failures`, 208 failed checks |
+| `sequencer_reset_parks.patch` | `ulvr16x16` | sequencer's reset lands in WAKE, which parks the bitlines at once | `sequencer_bench_failures`, 116 failed checks |
 
 ## 4 Open items
 
@@ -220,39 +229,41 @@ on eight cores, taken as the time from the first to the last file of its run
 folder (one ngspice thread a run, six runs side by side, so each run is
 slower than it would be alone). A macro run on the extracted bank holds
 3.35 GB (resident size of one retention run at tt), so `make signoff` runs at
-most one run for every 3.6 GB of memory, six on this 24 GB machine.
+most one run for every 3.6 GB of memory and one for each core that it may
+use, six on this 24 GB machine.
 
 | bench | runs in a sign-off | CPU time of one run |
 |---|---|---|
-| retention | 5 | 12.3 min (mean), 13.4 min (longest) |
-| leakage | 5 | 8.1 min (mean), 11.7 min (fs_hot) |
-| access | 10 | 5.2 min |
-| active | 1 | 3.8 min |
-| model | 5, and 5 more for its planted fault | 2.4 min |
-| sense | 90 | 13 s |
+| retention | 5 | 9.6 min (mean), 10.5 min (sf_cold) |
+| leakage | 5 | 6.2 min (mean), 7.2 min (tt) |
+| access | 10 | 4.5 min (mean), 4.9 min (tt, 0 C) |
+| active | 1 | 3.2 min |
+| model | 5, and 5 more for its planted fault | 2.3 min |
+| sense | 90 | 11 s |
 | qsnm_ret | 156 | 1.0 s |
 | qsnm_read | 5 | 0.8 s |
-| logic | 1, and 1 more for its planted fault | 0.2 s |
-| flow | 1 | 88 s |
-| bank_leakage (`ulvr_bank`) | 5 | 157 s (mean), 322 s (fs_hot) |
-| core_leakage (`ulvr_core`) | 5 | 61 s |
-| column_read (`ulvr_column_slice`) | 5 | 39 s |
-| predecoder (`ulvr_predecoder`) | 5 | 19 s |
-| switch_driver (`ulvr_switch_driver`) | 5, and 5 more for its planted fault | 12 s |
+| logic | 1, and 2 more for its planted faults | 0.2 s |
+| flow | 1 | 77 s |
+| bank_leakage (`ulvr_bank`) | 5 | 146 s (mean), 258 s (fs_hot) |
+| core_leakage (`ulvr_core`) | 5 | 64 s |
+| column_read (`ulvr_column_slice`) | 5 | 37 s |
+| predecoder (`ulvr_predecoder`) | 5 | 22 s |
+| switch_driver (`ulvr_switch_driver`) | 5, and 5 more for its planted fault | 15 s |
 | row_slice (`ulvr_row_slice`) | 5 | 6 s |
 
-Alone, one retention run at ff_hot on the extracted bank takes 11.7 CPU
-minutes, against 9.6 minutes on the extracted core with the schematic
-periphery, and one access run at tt about 4.4 minutes. The whole run comes
-to 227 CPU minutes (the `user` time of `.ci/run`), against about 145 before
-the bank, and the budget is restated at 230 CPU minutes for the run on the
-extracted bank, and the last CI run (`.ci/run` in a fresh clone, eight cores, empty
-HOME) took 2758 s of wall time. That is 16 minutes over the 30-minute aim.
-ulvr16x16 alone takes 2200 s, because six memory-bound macro runs at a time
-carry 25 retention, leakage and access runs of 8 to 13 minutes each. The
-cuts tried, and the ones kept, are in design note 11.10: the column read
-without its write, and wider step limits on the retention and active
-benches. Every remaining macro run simulates what its row defines: the
-checkerboard written, held and read back, the 400 us leakage hold that the
-cold corners need to settle, and both reads of opposite data at both
-temperatures.
+Every macro bench was profiled with ngspice's `rusage all`, and the
+retention, access and active benches now run with device bypass, which
+saves 10 to 15% of each run with its figures within 0.3% (design note
+11.11). The whole run came to 196 CPU minutes (the `user` time of `.ci/run`),
+against 227 before, and the last CI run (`.ci/run` in a fresh clone, eight
+cores, empty HOME) took 2570 s of wall time, against 2758 s. That is still
+13 minutes over the 30-minute aim. ulvr16x16 alone takes about 2070 s
+(1618 s for its rows and 425 s for its planted faults), because six
+memory-bound macro runs at a time carry 25 retention, leakage and access
+runs of 4 to 11 minutes each. The cuts tried and not kept are in design
+notes 11.10 and 11.11: the access bench with its writes replaced by initial
+conditions or with a coarser step, bypass and a settled stop on the leakage
+bench, and initial conditions on one node a cell. Every remaining macro run
+simulates what its row defines: the checkerboard written, held and read
+back, the 400 us leakage hold that the cold corners need to settle, and both
+reads of opposite data at both temperatures.
