@@ -36,7 +36,7 @@ are standard cells that are not drawn yet.
 
 The tables below give the figures of the last whole sign-off run (`.ci/run`
 in a fresh clone of the commit that gives the sequencer its RESET state and
-the macro benches device bypass, on eight cores and again on two, which calls
+the macro benches device bypass, on eight cores, which calls
 `make test` and so `signoff run` on each configuration in signoff/). The
 cell, the core, the slices, the switch driver and the whole bank are drawn in
 Magic and judged on their extracted netlists (capacitance only). The macro
@@ -257,10 +257,11 @@ saves 10 to 15% of each run with its figures within 0.3% (design note
 11.11). The whole run came to 196 CPU minutes (the `user` time of `.ci/run`),
 against 227 before, and the last CI run (`.ci/run` in a fresh clone, eight
 cores, empty HOME) took 2570 s of wall time, against 2758 s. That is still
-13 minutes over the 30-minute aim. The same commit held to two cores
-(`taskset -c 0,1`, so `make` runs two at a time) took 6271 s, 104.5 of the
-120 minutes that CI may take, with every figure equal to the eight-core
-run's. ulvr16x16 alone takes about 2070 s
+13 minutes over the 30-minute aim. The next commit, which changes only
+documents and lets the run count follow the cores that `make` may use, was
+run the same way held to two cores (`taskset -c 0,1`, two runs at a time).
+It took 6271 s, 104.5 of the 120 minutes that CI may take, and gave every
+figure of the eight-core run. ulvr16x16 alone takes about 2070 s
 (1618 s for its rows and 425 s for its planted faults), because six
 memory-bound macro runs at a time carry 25 retention, leakage and access
 runs of 4 to 11 minutes each. The cuts tried and not kept are in design
