@@ -695,8 +695,8 @@ after release. PARK therefore rises only at an edge, the access in flight
 completes, and the header turns on at once as before. A reset from PARK,
 SLEEP, RETAIN or WAKE drops PARK for the reset, which starts the precharge
 while the wordlines stay low, because no access is accepted while RDY is
-low. The planted
-fault ``tests/faults/sequencer_reset_parks.patch`` restores the WAKE reset.
+low. The planted fault ``tests/faults/sequencer_reset_parks.patch``
+restores the WAKE reset.
 
 10 Datasheet benches
 ====================

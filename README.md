@@ -253,8 +253,8 @@ use, six on this 24 GB machine.
 
 Every macro bench was profiled with ngspice's `rusage all`, and the
 retention, access and active benches now run with device bypass, which
-saves 10 to 15% of each run with its figures within 0.3% (design note
-11.11). The whole run came to 196 CPU minutes (the `user` time of `.ci/run`),
+saves 10 to 15% of each run and moved its timing, charge and power figures
+by less than 0.4% (design note 11.11). The whole run came to 196 CPU minutes (the `user` time of `.ci/run`),
 against 227 before, and the last CI run (`.ci/run` in a fresh clone, eight
 cores, empty HOME) took 2570 s of wall time, against 2758 s. That is still
 13 minutes over the 30-minute aim. The next commit, which changes only
