@@ -16,9 +16,11 @@ vret  vret  0  {vret}
 * ----------------------------------------------------------------------------
 * Clock and registered inputs
 * ----------------------------------------------------------------------------
-* Every input moves 150 ps after a rising edge, as a register output would,
-* and reaches the blocks through a kit buffer. PARK is held low by the
-* sequencer in active mode.
+* The address and data move 150 ps after a rising edge, as a register output
+* would, and reach the blocks through a kit buffer. The write and read
+* requests go to the access registers of the timing control, so they change
+* in the middle of the first cycle. PARK is held low by the sequencer in
+* active mode.
 vclk  clks  0  pulse(0 {vdd} 2n 150p 150p 9.85n 20n)
 rclk  clks  clk  1k
 
@@ -27,8 +29,8 @@ va1   a1s  0  pwl(0 {vdd*(1-bit)} 2.15n {vdd*(1-bit)} 2.3n {vdd*bit})
 va2   a2s  0  pwl(0 {vdd*bit}     2.15n {vdd*bit}     2.3n {vdd*(1-bit)})
 va3   a3s  0  pwl(0 {vdd*(1-bit)} 2.15n {vdd*(1-bit)} 2.3n {vdd*bit})
 vd    ds   0  pwl(0 {vdd*bit}     22.15n {vdd*bit}    22.3n {vdd*(1-bit)})
-vwr   wrs  0  pwl(0 {vdd}         22.15n {vdd}        22.3n 0)
-vrd   rds  0  pwl(0 0             22.15n 0            22.3n {vdd})
+vwr   wrs  0  pwl(0 {vdd}         15n {vdd}           15.15n 0)
+vrd   rds  0  pwl(0 0             15n 0               15.15n {vdd})
 vpk   pks  0  0
 
 ra0   a0s  a0i  1k
@@ -52,21 +54,14 @@ xbpk  pki  0 0 vdd vdd  park  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Timing control
 * ----------------------------------------------------------------------------
-* Kit cells stand in for the macro's control and follow its timing at
-* ss_cold: the selected wordline about 1.7 ns after CLK and SAE about 0.85 ns
-* after it (design note 4.2), the precharge held off until the delayed WLEN
-* has fallen. The kit cells run here on their extracted layouts, which are
-* slower than the schematic cells of sense.sp, so the WLEN chain drops its
-* clkdlybuf4s25 and the SAE chain takes a clkdlybuf4s25 in place of its
-* clkdlybuf4s50.
-xck0  clk   0 0 vdd vdd  ck0   sky130_fd_sc_hd__buf_2
-xdw1  ck0   0 0 vdd vdd  ckw1  sky130_fd_sc_hd__clkdlybuf4s50_1
-xwlen ckw1  0 0 vdd vdd  wlen  sky130_fd_sc_hd__buf_4
-xdl1  wlen  0 0 vdd vdd  wlenm sky130_fd_sc_hd__clkdlybuf4s25_1
-xdl2  wlenm 0 0 vdd vdd  wlenl sky130_fd_sc_hd__buf_1
-xsae  wlenl rd 0 0 vdd vdd  sae   sky130_fd_sc_hd__and2_4
-xwren wlen  wr 0 0 vdd vdd  wren  sky130_fd_sc_hd__and2_4
-xpreb ck0 wlenl 0 0 vdd vdd  preb  sky130_fd_sc_hd__or2_2
+* The macro's own timing cells, released from reset before the first edge.
+* The static selects and one and2_4 reach the wordline about 0.6 ns sooner
+* after WLEN than the macro's decoder, so SAE takes WLEN with no chain, which
+* puts it about as far after the wordline as in the macro.
+.include benches/sense_control.inc
+vrst  rsts  0  pwl(0 0 1n 0 1.15n {vdd})
+rrst  rsts  rstn  1k
+xctl  clk rd wr park rstn wlen preb wlen wren sae vdd 0  sense_control
 
 * Gates and wire of the other fifteen slices on each control line, from the
 * charge that one extracted slice takes at tt: SAE 10.3 fF, WREN 9.2 fF,

@@ -48,20 +48,17 @@ xbrd  rdi  0 0 vdd vdd  rd   sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Timing control
 * ----------------------------------------------------------------------------
-* Kit cells stand in for the macro's control and follow its timing: WLEN
-* about 1.2 ns after CLK at ss, SAE a clkdlybuf4s50 and a buf_1 after WLEN,
-* and the precharge held off until that delayed WLEN has fallen. The
-* clkdlybuf4s cells track the decoder across corners, where dlygate4sd3 is
-* faster at ss, 0 C than at tt and would not.
-xck0  clk   0 0 vdd vdd  ck0   sky130_fd_sc_hd__buf_2
-xdw1  ck0   0 0 vdd vdd  ckw1  sky130_fd_sc_hd__clkdlybuf4s50_1
-xdw2  ckw1  0 0 vdd vdd  ckw2  sky130_fd_sc_hd__clkdlybuf4s25_1
-xwlen ckw2  0 0 vdd vdd  wlen  sky130_fd_sc_hd__buf_4
-xdl1  wlen  0 0 vdd vdd  wlenm sky130_fd_sc_hd__clkdlybuf4s50_1
+* The macro's own timing cells, with the park held off and the registers
+* released from reset before the edge. The wordline rises here 40 to 70 ps
+* sooner after WLEN than on the extracted bank, so the SAE chain takes a
+* clkdlybuf4s18 where the macro has a clkdlybuf4s25, which puts SAE no later
+* after the wordline than in the macro.
+.include benches/sense_control.inc
+vrst  rsts  0  pwl(0 0 1n 0 1.15n {vdd})
+rrst  rsts  rstn  1k
+xctl  clk rd wr 0 rstn wlenl preb wlen wren sae vdd 0  sense_control
+xdl1  wlen  0 0 vdd vdd  wlenm sky130_fd_sc_hd__clkdlybuf4s18_1
 xdl2  wlenm 0 0 vdd vdd  wlenl sky130_fd_sc_hd__buf_1
-xsae  wlenl rd 0 0 vdd vdd  sae   sky130_fd_sc_hd__and2_4
-xwren wlen  wr 0 0 vdd vdd  wren  sky130_fd_sc_hd__and2_4
-xpreb ck0 wlenl 0 0 vdd vdd  preb  sky130_fd_sc_hd__or2_2
 
 * the other 15 column slices, from the charge that one extracted slice takes
 csae   sae   0  155f

@@ -919,3 +919,47 @@ windows agree within 1% was tried as well. Its stop was judged from ngspice's
 own window averages, whose edges fall on 200 ns steps, and at ss_cold it
 stopped where the post's exact windows did not agree within 2%, so the hold
 stays at 400 us.
+
+11.12 Read timing placed again
+------------------------------
+
+SAE fired with 1.15 to 1.41 V of bitline split at ss_cold, 0 C on the
+extracted bank, and the wordline stayed open until the clock fell. WLEN now
+waits only for the access register and CLK, because PREB turns off in one
+gate while the enable still has the decoder to pass (PREB reaches VDD less
+0.4 V 0.11 to 0.40 ns before the wordline reaches 0.4 V at every corner). The
+SAE chain takes a clkdlybuf4s25 in place of a clkdlybuf4s50, and SAE clears
+the access register, so a read closes its wordline about 1.6 ns after SAE.
+Access runs on the extracted bank with the control lines saved (scratch
+deck, one run a corner, not kept) gave the steps below, after CLK, at
+ss_cold, 0 C.
+
+==================  ========  ========
+step                before    after
+==================  ========  ========
+PREB                1.176 ns  1.200 ns
+WLEN                1.658 ns  1.024 ns
+wordline            2.38 ns   1.80 ns
+SAE                 3.29 ns   2.24 ns
+wordline open       8.9 ns    2.0 ns
+split at SAE        1152 mV   701 mV
+read access         3.987 ns  2.947 ns
+==================  ========  ========
+
+The split at SAE on the bank after the change was 632 to 760 mV at tt, 701
+to 829 mV at ss_cold, 769 to 977 mV at sf_cold, 774 to 970 mV at ff_hot and
+391 to 542 mV at fs_hot. The bitlines still swing fully at every corner
+before the wordline closes. Active power at tt rose from 0.2855 to 0.2978 mW
+(``signoff sim`` of the active bench), and the cause was not traced. The
+column benches take the same timing cells from ``sense_control.inc``, with
+their SAE chains chosen so that SAE follows the wordline by no more than on
+the bank: 0.43, 0.41 and 0.27 ns at ss_cold, sf_cold and tt in ``sense``,
+against 0.45, 0.40 and 0.29 ns on the bank. Their least split over the 30
+mismatch samples was 596, 811 and 584 mV with no read error (``signoff sim``
+of ``sense`` at each corner).
+
+A run with RSTN asserted 2.0 ns after a read's edge and again 2.0 ns after a
+write's edge, each for 3 ns, at ss_cold, 0 C, on the extracted bank
+(scratch deck on the macro harness, not kept) completed the read in flight
+with the right word, held PARK under 43 mV, completed the write, and read
+every other word back.

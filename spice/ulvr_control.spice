@@ -56,31 +56,34 @@ xdreg15    clk_reg D15 park_b                     VSS VSS VDD VDD  DR15         
 * ----------------------------------------------------------------------------
 * Access registers
 * ----------------------------------------------------------------------------
-* Both are cleared by a pulse after each falling edge of CLK. Back-to-back
-* accesses then start every cycle from a rising edge of access, launched
-* with the new address, and never from a stale one at the clock edge.
-* clk_d2 sets the clear pulse to about 1.2 ns at ss and 0.6 ns at ff, well
-* above the minimum reset pulse of the flip-flop.
+* Both are cleared by a pulse after each falling edge of CLK, and a read
+* clears them as soon as SAE rises. Back-to-back accesses then start every
+* cycle from a rising edge of access, launched with the new address, and
+* never from a stale one at the clock edge. clk_d2 sets the clear pulse to
+* about 1.2 ns at ss and 0.6 ns at ff, well above the minimum reset pulse of
+* the flip-flop.
 
 xaccept    EN RDY                                 VSS VSS VDD VDD  accept        sky130_fd_sc_hd__and2_1
 xwrite     EN WE RDY                              VSS VSS VDD VDD  write         sky130_fd_sc_hd__and3_1
 xaccess    clk_ctl accept clear_b                 VSS VSS VDD VDD  access        sky130_fd_sc_hd__dfrtp_2
 xwraccess  clk_ctl write clear_b                  VSS VSS VDD VDD  write_access  sky130_fd_sc_hd__dfrtp_1
 
-xclear     clk_ctl clk_d2                         VSS VSS VDD VDD  clear_b       sky130_fd_sc_hd__or2b_1
+xclear     clk_ctl clk_d2                         VSS VSS VDD VDD  clear_clk_b   sky130_fd_sc_hd__or2b_1
+xclearsae  SAE clear_clk_b                        VSS VSS VDD VDD  clear_b       sky130_fd_sc_hd__and2b_1
 xclkdly1   clk_ctl                                VSS VSS VDD VDD  clk_d1        sky130_fd_sc_hd__clkdlybuf4s50_1
 xclkdly2   clk_d1                                 VSS VSS VDD VDD  clk_d2        sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * ----------------------------------------------------------------------------
 * Precharge, wordline and write enables
 * ----------------------------------------------------------------------------
-* WLEN and WREN wait for PREB, so the precharge is off before the decoder
-* sees the enable.
+* WREN waits for PREB, so the write drivers never fight the precharge. WLEN
+* does not: PREB turns off in one gate while the enable still has the
+* decoder, the row NOR and the wordline driver to pass.
 
 xparkinv   PARK                                   VSS VSS VDD VDD  park_b        sky130_fd_sc_hd__inv_2
 xpreb      access clk_ctl PARK wlen_late          VSS VSS VDD VDD  PREB          sky130_fd_sc_hd__a211o_4
 
-xwlennand  access clk_ctl PREB park_b             VSS VSS VDD VDD  wlen_b        sky130_fd_sc_hd__nand4_1
+xwlennand  access clk_ctl park_b                  VSS VSS VDD VDD  wlen_b        sky130_fd_sc_hd__nand3_2
 xwlen      wlen_b                                 VSS VSS VDD VDD  WLEN          sky130_fd_sc_hd__inv_4
 xwrennand  write_access clk_ctl PREB park_b       VSS VSS VDD VDD  wren_b        sky130_fd_sc_hd__nand4_1
 xwren      wren_b                                 VSS VSS VDD VDD  WREN          sky130_fd_sc_hd__inv_4
@@ -88,16 +91,18 @@ xwren      wren_b                                 VSS VSS VDD VDD  WREN         
 * ----------------------------------------------------------------------------
 * Sense enable and precharge hold
 * ----------------------------------------------------------------------------
-* SAE follows WLEN through a clkdlybuf4s50 and a buf_1, about 0.95 ns at ss,
-* 1.62 V, 0 C, which with the SAE gate gives 1.3 ns. That covers the decoder
-* and wordline driver (0.45 ns) and leaves 0.85 ns for a 120 mV bitline split,
-* so SAE rises about 2.5 ns after CLK there. Starting the chain at WLEN rather
-* than CLK makes it follow any extra load on WLEN. The end of the chain also
-* holds the precharge off until the selected wordline has fallen.
+* SAE follows WLEN through a clkdlybuf4s25 and a buf_1, which covers the
+* decoder and wordline driver and leaves the bitlines a few hundred ps to
+* split. Starting the chain at WLEN rather than CLK makes it follow any extra
+* load on WLEN. SAE clears the access register, so a read closes its
+* wordline about 1 ns after the sense and the bitlines stop short of a full
+* swing. SAE itself stays high until the delayed WLEN falls, which gives the
+* latch that long to resolve, and the same delayed WLEN holds the precharge
+* off until the wordline is low.
 
-xwlendly1  WLEN                                   VSS VSS VDD VDD  wlen_mid      sky130_fd_sc_hd__clkdlybuf4s50_1
+xwlendly1  WLEN                                   VSS VSS VDD VDD  wlen_mid      sky130_fd_sc_hd__clkdlybuf4s25_1
 xwlendly2  wlen_mid                               VSS VSS VDD VDD  wlen_late     sky130_fd_sc_hd__buf_1
 
-xsae       write_access access clk_ctl wlen_late  VSS VSS VDD VDD  SAE           sky130_fd_sc_hd__and4b_4
+xsae       write_access clk_ctl wlen_late         VSS VSS VDD VDD  SAE           sky130_fd_sc_hd__and3b_4
 
 .ends ulvr_control
