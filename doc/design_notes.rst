@@ -963,3 +963,64 @@ write's edge, each for 3 ns, at ss_cold, 0 C, on the extracted bank
 (scratch deck on the macro harness, not kept) completed the read in flight
 with the right word, held PARK under 43 mV, completed the write, and read
 every other word back.
+
+11.13 Preset switches, one reset edge and the access step
+---------------------------------------------------------
+
+The leakage, bank and core benches and the model's core deck set the
+checkerboard with initial conditions on every storage node, and ngspice
+spends about a second an iteration on them in the operating point of the
+macro (note 11.11). Each such node is now held through a switch of 1 ohm to a
+source at its level, which opens between 1.0 and 1.1 ns, before the first
+clock edge, and leaves 1e20 ohm. The operating point then costs what it does
+without presets. Runs of the old and new decks side by side on this machine
+(``signoff sim``, scratch copies of the old decks, not kept) gave the figures
+below.
+
+=================  =========  ==================  ==================  ==============
+bench              corner     initial conditions  preset switches     CPU (s)
+=================  =========  ==================  ==================  ==============
+leakage, macro     tt         1.036 nA            1.036 nA            523 to 254
+leakage, macro     ff_hot     16.693 nA           16.713 nA           463 to 281
+leakage, array     fs_hot     6.532 nA            6.532 nA            291 to 274
+leakage, macro     sf_cold    0.301 nA            0.301 nA            322 to 288
+bank_leakage       tt         0.54678 nA          0.54675 nA          73 to 27
+bank_leakage       fs_hot     9.1159 nA           9.1159 nA           181 to 25
+core_leakage       tt         0.060315 nA         0.060305 nA         61 to 47
+core_leakage       fs_hot     6.5311 nA           6.5311 nA           60 to 39
+model, core        tt         0.060894 nA         0.060888 nA         151 to 97
+model, core        ss_cold    3.4065 pA           3.4278 pA           134 to 107
+=================  =========  ==================  ==================  ==============
+
+The CPU times were taken with four to seven runs side by side, so only
+those of one row compare. The model's core current at ss_cold moved by
+0.63%. It is 3.4 pA, three times ngspice's default current tolerance, and
+the same two decks with ``abstol=1e-15`` and ``reltol=1e-4`` read 3.0082 and
+3.0211 pA, 0.43% apart and both 10% below the default runs. Neither default
+value is right to better than 10% at that corner, and the model's agreement
+there (4.6% with initial conditions, 4.0% with switches, 16% against the
+tighter runs) stays within its 20% limit. At tt the same current moved by
+0.01%, which moved the agreement figures by 0.01 points.
+
+The schedules now hold RSTN low for one edge in place of two, and the access
+bench stops half a period after its last read edge in place of 2 ns after
+one more edge (212 to 180 ns). The model's read deck stops at 30 ns, 5 ns
+after its read edge, in place of 40 ns, and gave the same access and split
+at tt. The retention and active figures moved by less than 0.1% (first read
+61.549 ns at tt and 62.797 ns at ss_cold in both, VRET charge at wake 1.2060
+to 1.2065 pC, active power 0.2978 to 0.2979 mW), except VVDD less VRET at tt,
+0.034 to 0.035 mV against a 10 mV limit. Read access at 0 C moved from
+2.9473 to 2.9558 ns at ss_cold, and from 1.8772 to 1.9193 ns at tt, which is
+2.2%. The bench's 0.1 ns step limit is the cause. The same decks with a
+0.02 ns limit read 1.7705 ns with either schedule (reads of 1.7672 and
+1.7658 ns for the second word), so the 0.1 ns figure lies 5 to 8% above the
+finer one and moves by about 2% with the placement of the time points. The
+sign-off figure is pessimistic by that much, and the 0.1 ns limit stays,
+because the finer step took 817 against about 250 CPU seconds a run.
+
+The array and switches at sf_cold read 0.006 nA with both presets, against
+0.044 nA in the last CI run, with the read timing of note 11.12 and the
+shorter reset in the same runs. The current is still rising by about
+0.001 nA every 4 us at the end of the 400 us hold, as at that corner before
+(note 5.2), and signoff judged the figure unprinted in nA, so the leakage
+bench lists it as printed.

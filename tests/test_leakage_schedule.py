@@ -26,11 +26,40 @@ def read_waves(plan, word, delay=4e-9):
 
 
 def test_preset_sets_q_high_for_a_one():
-    lines = stimulus.preset_lines([(0, 0x0001), (3, 0x8000)])
-    assert len(lines) == 2 * stimulus.BITS
-    assert lines[0] == ".ic v(xdut.xbank.xcore_xarray_xr0c0_q)={vdd} v(xdut.xbank.xcore_xarray_xr0c0_qb)=0"
-    assert lines[1] == ".ic v(xdut.xbank.xcore_xarray_xr0c1_qb)={vdd} v(xdut.xbank.xcore_xarray_xr0c1_q)=0"
-    assert lines[-1] == ".ic v(xdut.xbank.xcore_xarray_xr3c15_q)={vdd} v(xdut.xbank.xcore_xarray_xr3c15_qb)=0"
+    targets = stimulus.preset_targets([(0, 0x0001), (3, 0x8000)])
+    assert len(targets) == 4 * stimulus.BITS
+    assert targets[:4] == [("xdut.xbank.xcore_xarray_xr0c0_q", "{vdd}"),
+                           ("xdut.xbank.xcore_xarray_xr0c0_qb", "0"),
+                           ("xdut.xbank.xcore_xarray_xr0c1_qb", "{vdd}"),
+                           ("xdut.xbank.xcore_xarray_xr0c1_q", "0")]
+    assert targets[-2:] == [("xdut.xbank.xcore_xarray_xr3c15_q", "{vdd}"),
+                            ("xdut.xbank.xcore_xarray_xr3c15_qb", "0")]
+
+
+def test_preset_switches_hold_q_high_for_a_one():
+    lines = stimulus.hold_lines(stimulus.preset_targets([(0, 0x0001), (3, 0x8000)]))
+    switches = [line.split() for line in lines if line.startswith("s")]
+    assert len(switches) == 4 * stimulus.BITS
+    nodes = {fields[1]: fields[2] for fields in switches}
+    assert nodes["xdut.xbank.xcore_xarray_xr0c0_q"] == "preset_0"
+    assert nodes["xdut.xbank.xcore_xarray_xr0c0_qb"] == "0"
+    assert nodes["xdut.xbank.xcore_xarray_xr0c1_q"] == "0"
+    assert nodes["xdut.xbank.xcore_xarray_xr0c1_qb"] == "preset_0"
+    assert nodes["xdut.xbank.xcore_xarray_xr3c15_q"] == "preset_0"
+    assert nodes["xdut.xbank.xcore_xarray_xr3c14_q"] == "0"
+    assert all(fields[3:] == ["preset_hold", "0", "preset_switch"] for fields in switches)
+    assert lines[0] == "vpreset_0 preset_0 0 {vdd}"
+
+
+def test_preset_switches_open_before_the_first_edge():
+    assert stimulus.PRESET_RELEASE + stimulus.PRESET_EDGE < stimulus.FIRST_EDGE / 2
+    hold = next(line for line in stimulus.hold_lines([("n1", "{vdd}")]) if line.startswith("vpreset_hold"))
+    assert hold == "vpreset_hold preset_hold 0 pwl(0 1 1.0000n 1 1.1000n 0)"
+
+
+def test_committed_leakage_stimulus_matches_its_generator():
+    committed = Path(__file__).resolve().parents[1] / "benches" / "leakage_stimulus.inc"
+    assert committed.read_text() == stimulus.include_text(stimulus.leakage())
 
 
 def test_preset_words_are_read_back():
@@ -71,11 +100,11 @@ def test_missing_output_fails():
 
 
 def test_core_preset_holds_the_high_stack_node_too():
-    lines = stimulus.preset_lines([(1, 0x0002)], stimulus.CORE_CELL_NODE, "{vret}", stack=True)
-    assert lines[0] == (".ic v(xdut.xarray_xr1c0_qb)={vret} v(xdut.xarray_xr1c0_q)=0"
-                        " v(xdut.xarray_xr1c0_nr)={vret} v(xdut.xarray_xr1c0_nl)=0")
-    assert lines[1] == (".ic v(xdut.xarray_xr1c1_q)={vret} v(xdut.xarray_xr1c1_qb)=0"
-                        " v(xdut.xarray_xr1c1_nl)={vret} v(xdut.xarray_xr1c1_nr)=0")
+    targets = stimulus.preset_targets([(1, 0x0002)], stimulus.CORE_CELL_NODE, "{vret}", stack=True)
+    assert targets[:4] == [("xdut.xarray_xr1c0_qb", "{vret}"), ("xdut.xarray_xr1c0_q", "0"),
+                           ("xdut.xarray_xr1c0_nr", "{vret}"), ("xdut.xarray_xr1c0_nl", "0")]
+    assert targets[4:8] == [("xdut.xarray_xr1c1_q", "{vret}"), ("xdut.xarray_xr1c1_qb", "0"),
+                            ("xdut.xarray_xr1c1_nl", "{vret}"), ("xdut.xarray_xr1c1_nr", "0")]
 
 
 def test_committed_core_preset_matches_its_generator():
@@ -87,4 +116,5 @@ def test_committed_bank_preset_matches_its_generator():
     committed = Path(__file__).parent.parent / "benches" / "bank_leakage_ic.inc"
     text = stimulus.retention_preset_text("bank", stimulus.BANK_CELL_NODE)
     assert committed.read_text() == text
-    assert ".ic v(xdut.xcore_xarray_xr0c0_q)={vret} v(xdut.xcore_xarray_xr0c0_qb)=0" in text
+    assert "spreset0 xdut.xcore_xarray_xr0c0_q preset_0 preset_hold 0 preset_switch" in text
+    assert "spreset1 xdut.xcore_xarray_xr0c0_qb 0 preset_hold 0 preset_switch" in text

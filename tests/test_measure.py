@@ -130,7 +130,8 @@ def ideal_outputs(plan, time, delay, flip=None):
 def retention_waves(delay=4e-9, flip=None, ret_fall_late=0.0):
     plan = stimulus.retention()
     times = stimulus.edge_times(plan.cycles)
-    time = np.arange(0, plan.stop, 0.05e-9)
+    # samples sit between the edges, so each step is read at mid-sample
+    time = np.arange(0.025e-9, plan.stop, 0.05e-9)
     waves = {"time": time}
     for bit, values in enumerate(ideal_outputs(plan, time, delay, flip)):
         waves[f"v(q{bit})"] = values

@@ -175,11 +175,16 @@ def test_core_initial_follows_the_checkerboard():
     states = {1: {"q": 0.4, "qb": 0.0, "nl": 0.39, "nr": 0.0},
               0: {"q": 0.0, "qb": 0.4, "nl": 0.0, "nr": 0.39}}
     lines = model.core_initial(states).splitlines()
-    assert len(lines) == 256
+    sources = {line.split()[1]: line.split()[3] for line in lines if line.startswith("vpreset_")
+               and not line.startswith("vpreset_hold")}
+    switches = {line.split()[1]: line.split()[2] for line in lines if line.startswith("spreset")}
+    assert len(switches) == 1024
     # row 0 holds 0x5555, so bit 0 stores 1 and bit 1 stores 0
-    assert "v(xdut.xarray_xr0c0_q)=0.4" in lines[0]
-    assert "v(xdut.xarray_xr0c1_q)=0 " in lines[1] + " "
-    assert "v(xdut.xarray_xr1c0_qb)=0.4" in lines[16]
+    assert sources[switches["xdut.xarray_xr0c0_q"]] == "0.4"
+    assert sources[switches["xdut.xarray_xr0c0_nl"]] == "0.39"
+    assert switches["xdut.xarray_xr0c1_q"] == "0"
+    assert sources[switches["xdut.xarray_xr1c0_qb"]] == "0.4"
+    assert sources[switches["xdut.xarray_xr1c0_nr"]] == "0.39"
 
 
 def test_rail_sweep_needs_the_rail_parameter(tmp_path):

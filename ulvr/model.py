@@ -350,16 +350,15 @@ CORE_NAMES = ("core_vdda_early", "core_vdda", "core_vret_early", "core_vret", "c
 
 
 def core_initial(states):
-    """.ic lines that set the checkerboard at the block cells' settled levels."""
-    lines = []
+    """Switches that set the checkerboard at the block cells' settled levels."""
+    targets = []
     for row in range(stimulus.WORDS):
         word = stimulus.checkerboard(row)
         for bit in range(stimulus.BITS):
             levels = states[(word >> bit) & 1]
-            nodes = " ".join(f"v({stimulus.CORE_CELL_NODE.format(row=row, bit=bit, node=node)})"
-                             f"={levels[node]:.6g}" for node in NODES)
-            lines.append(f".ic {nodes}")
-    return "\n".join(lines)
+            targets += [(stimulus.CORE_CELL_NODE.format(row=row, bit=bit, node=node),
+                         f"{levels[node]:.6g}") for node in NODES]
+    return "\n".join(stimulus.hold_lines(targets))
 
 
 def run_core(folder, header, netlist, root, states):
@@ -508,7 +507,8 @@ iprobe blc   0  pwl(0 0 1n 0 1.01n {probe} 3n {probe} 3.01n 0)
 .control
 set num_threads=1
 save v(clk) v(wl1) v(sae) v(q0) v(bl0) v(blb0) v(blc) i(vbl)
-tran 5p 40n 0 20p
+* the read is on the edge at 25 ns, and Q has settled 5 ns later
+tran 5p 30n 0 20p
 meas tran bitline_current avg i(vbl) from=0.5n to=1n
 meas tran probe_v1 find v(blc) at=1.5n
 meas tran probe_v2 find v(blc) at=2.5n
