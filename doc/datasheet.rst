@@ -44,13 +44,13 @@ Features
   switched off.
 - Whole macro leakage in retention of 16.7 nA at ff, 1.98 V, 70 C, against a
   limit of 200 nA.
-- Read access of 3.99 ns or less from the clock edge at every corner.
-- First read 63.7 ns or less after the wake request.
+- Read access of 2.96 ns or less from the clock edge at every corner.
+- First read 62.8 ns or less after the wake request.
 - Retention QSNM of 97.8 mV or more on 0.38 V at every corner (extracted
   cell).
 - No ideal switches. Both power switches are kit devices, sequenced so that
   they never conduct together.
-- Active power of 0.286 mW at 1.8 V, 50 MHz with reads and writes
+- Active power of 0.298 mW at 1.8 V, 50 MHz with reads and writes
   alternating.
 - Bank of 145.8 by 78.0 um, drawn at the array's pitch, DRC clean and LVS
   matched as one cell.
@@ -197,7 +197,7 @@ standard-cell control as transistors).
      - edges
    * - wake request to first correct word at Q
      -
-     - 63.7
+     - 62.8
      - ns
    * - limit on the figure above (specification)
      -
@@ -310,25 +310,25 @@ standard-cell control as transistors.
      - 0
    * - first read after wake (ns)
      - 100 max
-     - 62.1
-     - 63.7
      - 61.5
-     - 63.2
-     - 62.9
+     - 62.8
+     - 61.0
+     - 62.2
+     - 62.0
    * - read access at 0 C (ns)
      - 5 max
-     - 2.57
-     - 3.99
-     - 1.87
-     - 3.43
-     - 3.12
+     - 1.92
+     - 2.96
+     - 1.37
+     - 2.48
+     - 2.29
    * - read access at 70 C (ns)
      - 5 max
-     - 2.56
-     - 3.83
-     - 1.95
-     - 3.16
-     - 3.11
+     - 1.88
+     - 2.82
+     - 1.46
+     - 2.35
+     - 2.30
    * - read QSNM at 1.62 V, extracted cell (mV)
      - 120 min
      - 263.1
@@ -348,21 +348,21 @@ standard-cell control as transistors.
      - 0.061
      - 0.038
      - 3.04
-     - 0.044
+     - 0.006
      - 6.53
    * - VDDH current in retention (nA)
      -
-     - 0.96
-     - 0.20
-     - 13.6
-     - 0.30
-     - 4.93
+     - 0.98
+     - 0.21
+     - 13.7
+     - 0.29
+     - 4.99
    * - whole macro in retention, three rails (nA)
      - 200 max
-     - 1.03
+     - 1.04
      - 0.24
      - 16.7
-     - 0.34
+     - 0.30
      - 11.5
    * - core alone in retention, ``signoff/ulvr_core.toml`` (nA)
      - 200 max
@@ -418,7 +418,7 @@ the same run.
      - 107.7 mV
    * - active power at 1.8 V, 50 MHz
      - 0.8 mW max
-     - 0.286 mW
+     - 0.298 mW
 
 Retention leakage by block
 --------------------------
@@ -470,7 +470,7 @@ switches further at ff_hot. The 256 cells draw 3.04 nA, the header passes
 0.031 nA from VDDA and the retention switch's own junctions take 0.0005 nA
 (``model`` bench, extracted cell, schematic header and switch). At fs_hot
 the array carries more than at ff_hot (6.53 nA) because the pull-ups are fast
-there, while VDDH carries 4.93 nA.
+there, while VDDH carries 4.99 nA.
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and timing clocks still and the macro draws 3870 nA at ff_hot,
@@ -521,25 +521,28 @@ Access and wake timing
 ----------------------
 
 Read access runs from the rising edge of CLK to Q, loaded by a kit inverter
-(inv_4) on each output. The slowest figures are 3.99 ns at ss_cold, 0 C,
-and 3.83 ns at 70 C (``access``, extracted bank). The sense enable follows
-the wordline through a delay chain that starts from the wordline enable,
-and the least bitline split at the sense enable is 962 mV at tt over 30
-mismatch samples (``sense``, drawn slices extracted). At ss_cold, 0 C the
-precharge turns off 1.18 ns after CLK, WLEN rises at 1.66 ns, the selected
-wordline at 2.39 ns, SAE at 3.29 ns and Q at 3.92 ns (a scratch run of the
-access schedule that saved those nodes, design note 11.9). The wordline is
-therefore up about 0.9 ns before SAE, far longer than the 120 mV split
-needs. The wake figures are in the timing table of the sequence
+(inv_4) on each output. The slowest figures are 2.96 ns at ss_cold, 0 C,
+and 2.82 ns at 70 C (``access``, extracted bank). The bench steps at no more
+than 0.1 ns, which put its figure at tt 8% above a run at 0.02 ns (design
+note 11.13). WLEN follows CLK and the access register through two gates, and
+the sense enable follows WLEN through a delay chain. SAE clears the access
+register, which closes the wordline about 1.6 ns after SAE. At ss_cold, 0 C
+the precharge turns off 1.20 ns after CLK, WLEN rises at 1.02 ns, the
+selected wordline at 1.80 ns, SAE at 2.24 ns and Q at 2.95 ns (a scratch run
+of the access schedule that saved those nodes, design note 11.12). The least
+bitline split at the sense enable is 584 mV at tt over 30 mismatch samples
+(``sense``, drawn slices extracted), against the 120 mV that the sense
+amplifier needs. The wake figures are in the timing table of the sequence
 section.
 
 Active power
 ------------
 
 With reads and writes alternating at 50 MHz, 1.8 V, the macro draws
-0.286 mW at tt, or 5.73 pJ a cycle (``active``, extracted bank, last whole
+0.298 mW at tt, or 5.96 pJ a cycle (``active``, extracted bank, last whole
 sign-off run). It drew 0.217 mW before the bank was drawn, when the
-periphery's lines carried no wire capacitance. The limit is 0.8 mW.
+periphery's lines carried no wire capacitance, and 0.286 mW before the read
+timing was placed again (design note 11.12). The limit is 0.8 mW.
 
 Mismatch
 --------
@@ -592,17 +595,17 @@ given below (last whole sign-off run).
      - tt
      - 30
      - 120 mV min
-     - 962 mV
+     - 584 mV
    * - least bitline split at the sense enable
      - ss_cold
      - 30
      - 120 mV min
-     - 986 mV
+     - 596 mV
    * - least bitline split at the sense enable
      - sf_cold
      - 30
      - 120 mV min
-     - 1237 mV
+     - 811 mV
 
 The column bench holds one column of 16 extracted cells with the drawn column
 slice, sixteen drawn row slices and both predecoders, all extracted, with
@@ -1169,24 +1172,24 @@ last whole sign-off run.
      - 38
      - 60
    * - sense enable margin over the split, model (ns)
-     - 0.52
-     - 0.81
-     - 0.41
-     - 0.74
-     - 0.62
+     - 0.27
+     - 0.40
+     - 0.22
+     - 0.36
+     - 0.29
    * - read access, model (ns)
-     - 2.06
-     - 3.24
-     - 1.57
-     - 2.74
-     - 2.57
+     - 1.48
+     - 2.34
+     - 1.14
+     - 1.96
+     - 1.83
 
 The sense enable comes later than the 120 mV split at every corner, so the
 modelled access is set by the delay chain and equals the slice's own clock
 to output. The model's read slice runs the extracted predecoder with the
-schematic row and column leaf cells and no wire estimates, so it reads 0.75 ns
+schematic row and column leaf cells and no wire estimates, so it reads 0.62 ns
 less than the macro's ``access`` bench on the extracted bank at ss_cold, 0 C
-(3.24 against 3.99 ns, table of results). Leakage from 0 to 70 C (figure 11) is a record too long for CI and
+(2.34 against 2.96 ns, table of results). Leakage from 0 to 70 C (figure 11) is a record too long for CI and
 comes from the model alone: its block runs repeat at each temperature with the
 process and rails of the corner (``model_temperature``). At ff_hot the model
 gives 0.019 nA at 0 C and 3.04 nA at 70 C.

@@ -875,8 +875,21 @@ bank, six runs side by side (``signoff sim`` on scratch copies of the decks,
 not kept). In a retention run at tt, 31 s of 739 s went to expanding the
 deck and 694 s to the transient, of which 472 s loaded the devices, 151 s
 factored the matrix and 24 s checked truncation, over 3,283 accepted and 576
-rejected time points and 20,071 iterations. The table below gives the CPU
-time of one run and its figure before and after bypass.
+rejected time points and 20,071 iterations. The first table gives the
+profile of each macro bench at tt without bypass, in seconds of CPU.
+
+==========  =====  =========  ===============  ======  ======  ==========  ===========  ==========
+bench       total  expansion  operating point  load    factor  truncation  time points  iterations
+==========  =====  =========  ===============  ======  ======  ==========  ===========  ==========
+retention   739    31         11               479     154     24          3283 + 576   20,322
+access      304    14         7                191     60      13          2357 + 52    8,914
+active      246    18         8                152     51      8           1188 + 140   6,504
+leakage     330    17         93               230     44      13          2515 + 71    6,962
+==========  =====  =========  ===============  ======  ======  ==========  ===========  ==========
+
+Load and factor include the operating point, and the time points are
+accepted plus rejected. The second table gives the CPU time of one run and
+its figure before and after bypass.
 
 ==============  =========  ===========  ===========  ======================  ======================
 bench           corner     CPU before   CPU with     figure before           figure with bypass
@@ -1013,7 +1026,7 @@ to 1.2065 pC, active power 0.2978 to 0.2979 mW), except VVDD less VRET at tt,
 2.9473 to 2.9558 ns at ss_cold, and from 1.8772 to 1.9193 ns at tt, which is
 2.2%. The bench's 0.1 ns step limit is the cause. The same decks with a
 0.02 ns limit read 1.7705 ns with either schedule (reads of 1.7672 and
-1.7658 ns for the second word), so the 0.1 ns figure lies 5 to 8% above the
+1.7658 ns for the second word), so the 0.1 ns figure lies 6 to 8% above the
 finer one and moves by about 2% with the placement of the time points. The
 sign-off figure is pessimistic by that much, and the 0.1 ns limit stays,
 because the finer step took 817 against about 250 CPU seconds a run.

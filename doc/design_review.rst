@@ -265,8 +265,9 @@ answered with them. The two below concern the bank.
        (design note 11.10): the column read without its write, and wider
        step limits on the retention and active benches. The overrun of the
        30-minute aim on eight cores is recorded in the README.
-     - README, CPU time of each bench and the wall time of the last CI run
-       on eight cores and on two.
+     - README section 5, with the CPU time of each bench and the wall time
+       of one CI run of the same commit on eight cores and one held to two
+       cores. The overrun stays in ``signoff/pending`` (``ci-wall-time``).
 
 3 Findings on the bank as drawn and the low-voltage mode
 ========================================================
@@ -295,11 +296,14 @@ low-voltage mode and are answered with it.
        access and active benches keep bypass, which saves 10 to 15% of each
        run. The leakage bench keeps neither bypass, which disturbs its slow
        settling, nor a hold that stops once settled, and the operating point
-       that its initial conditions make slow stays (design note 11.11). The
-       overrun of the aim is recorded in the README.
-     - Design note 11.11, with the profile and the table of CPU time and
-       figures before and after, and the README's CPU time of each bench and
-       wall time of CI.
+       that its initial conditions made slow is gone, because the leakage,
+       bank and core benches and the model now hold the checkerboard through
+       switches that open before the first edge (design notes 11.11 and
+       11.13). The overrun of the aim is recorded in the README and in
+       ``signoff/pending``.
+     - Design notes 11.11 and 11.13, with the profile and the tables of CPU
+       time and figures before and after, and the README's CPU time of each
+       bench and wall time of CI.
    * - R26
      - RSTN cleared the reset synchroniser at once and the state register
        landed in WAKE, whose PARK bit is set, so the park devices could

@@ -95,8 +95,8 @@ xwren      wren_b                                 VSS VSS VDD VDD  WREN         
 * decoder and wordline driver and leaves the bitlines a few hundred ps to
 * split. Starting the chain at WLEN rather than CLK makes it follow any extra
 * load on WLEN. SAE clears the access register, so a read closes its
-* wordline about 1 ns after the sense and the bitlines stop short of a full
-* swing. SAE itself stays high until the delayed WLEN falls, which gives the
+* wordline about 1.6 ns after the sense at ss_cold, 0 C. SAE itself stays
+* high until the delayed WLEN falls, which gives the
 * latch that long to resolve, and the same delayed WLEN holds the precharge
 * off until the wordline is low.
 

@@ -35,8 +35,8 @@ are standard cells that are not drawn yet.
 ## 1 Results
 
 The tables below give the figures of the last whole sign-off run (`.ci/run`
-in a fresh clone of the commit that gives the sequencer its RESET state and
-the macro benches device bypass, on eight cores, which calls
+in a fresh clone of the commit that places the read timing again and holds
+the benches' checkerboard through preset switches, on eight cores, which calls
 `make test` and so `signoff run` on each configuration in signoff/). The
 cell, the core, the slices, the switch driver and the whole bank are drawn in
 Magic and judged on their extracted netlists (capacitance only). The macro
@@ -50,17 +50,17 @@ The first table gives each row at every corner.
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | checkerboard_retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| first_read_after_wake (ns) | 100 max | 62.1 | 63.7 | 61.5 | 63.2 | 62.9 |
-| read_access at 0 C (ns) | 5 max | 2.57 | 3.99 | 1.87 | 3.43 | 3.12 |
-| read_access at 70 C (ns) | 5 max | 2.56 | 3.83 | 1.95 | 3.16 | 3.11 |
+| first_read_after_wake (ns) | 100 max | 61.5 | 62.8 | 61.0 | 62.2 | 62.0 |
+| read_access at 0 C (ns) | 5 max | 1.92 | 2.96 | 1.37 | 2.48 | 2.29 |
+| read_access at 70 C (ns) | 5 max | 1.88 | 2.82 | 1.46 | 2.35 | 2.30 |
 | read_qsnm at 1.62 V (mV), extracted cell | 120 min | 263.1 | 289.7 | 230.8 | 210.7 | 303.6 |
 | retention_qsnm on 0.38 V (mV), extracted cell | 80 min | 146.7 | 145.6 | 133.0 | 97.8 | 98.2 |
-| retention_leakage, array and both switches (nA) | 200 max | 0.061 | 0.038 | 3.04 | 0.044 | 6.53 |
-| VDDH current in retention (nA) | | 0.96 | 0.20 | 13.6 | 0.30 | 4.93 |
-| macro_retention_leakage, all three rails (nA) | 200 max | 1.03 | 0.24 | 16.7 | 0.34 | 11.5 |
-| VVDD minus VRET before wake (mV) | 10 max | 0.034 | 0.072 | 0.002 | 0.052 | 0.000 |
+| retention_leakage, array and both switches (nA) | 200 max | 0.061 | 0.038 | 3.04 | 0.006 | 6.53 |
+| VDDH current in retention (nA) | | 0.98 | 0.21 | 13.7 | 0.29 | 4.99 |
+| macro_retention_leakage, all three rails (nA) | 200 max | 1.04 | 0.24 | 16.7 | 0.30 | 11.5 |
+| VVDD minus VRET before wake (mV) | 10 max | 0.035 | 0.071 | 0.002 | 0.051 | 0.000 |
 | largest parked bitline (mV) | 10 max | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| VRET charge at wake, whole macro (pC) | | 1.20 | 0.95 | 1.46 | 0.92 | 1.17 |
+| VRET charge at wake, whole macro (pC) | | 1.21 | 0.96 | 1.46 | 0.92 | 1.17 |
 | core_retention_leakage, core alone (nA) | 200 max | 0.060 | 0.0011 | 3.04 | 0.012 | 6.53 |
 
 At the cold corners the array and switches draw a few picoamperes, at the
@@ -68,15 +68,17 @@ resolution of a transient through the bench's supply feed (design note 8.2).
 The VRET charge at wake is the channel charge of the 512 feedback devices,
 whose gates sit on VRET (design note 2.3). Against the run before the bank
 was drawn (extracted core, schematic periphery), read access at ss_cold, 0 C
-rose from 3.19 to 3.99 ns, the VDDH current at ff_hot from 9.1 to 13.8 nA and
-the first read after wake at ss_cold from 63.0 to 64.1 ns (design note 11.9).
-Against the run before the RESET state and device bypass, the first read
-after wake at ss_cold fell from 64.1 to 63.7 ns and the leakage of the array
-and switches at sf_cold rose from 0.006 to 0.044 nA. The leakage bench has no
-bypass, so the latter moved with the reset, which now leaves the bitlines
-precharged until the first edge. It is a window of a few tens of
-picoamperes in a current that settles for more than 100 us at that corner
-(design note 5.2).
+rose from 3.19 to 3.99 ns (design note 11.9). The read timing was then placed
+again (design note 11.12). WLEN no longer waits for the precharge, the sense
+enable follows it through a shorter chain, and SAE closes the wordline. Read
+access at ss_cold, 0 C fell from 3.99 to 2.96 ns, the least split at SAE over
+the tt mismatch samples from 962 to 584 mV, and the first read after wake at
+ss_cold from 63.7 to 62.8 ns. Active power at tt rose from 0.286 to
+0.298 mW, and the cause was not traced. The leakage of the array and switches
+at sf_cold fell from 0.044 to 0.006 nA in the same run. It is a current that
+still rises slowly at the end of the 400 us hold at that corner (design notes
+5.2 and 11.13). The access bench steps at no more than 0.1 ns, which put its
+figure at tt, 0 C 8% above a run at 0.02 ns (1.92 against 1.77 ns).
 
 The second table gives the rows that are judged at the typical corner only.
 
@@ -86,8 +88,8 @@ The second table gives the rows that are judged at the typical corner only.
 | read_mismatch, 30 samples, read errors | 0 | 0 in every sample |
 | retention_qsnm_mismatch, 50 samples on 0.38 V, extracted cell | 40 mV min | 126.1 mV least |
 | retention_qsnm_300mv (stretch), extracted cell | 40 mV min | 107.7 mV |
-| least bitline split at SAE over the 30 samples (mV) | 120 min | 962 |
-| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.286 mW |
+| least bitline split at SAE over the 30 samples (mV) | 120 min | 584 |
+| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.298 mW |
 | sequencer_bench_failures, Icarus | 0 | 0 of 710 checks |
 | sequencer_reset_unknowns, Icarus | 0 | 0 |
 | sequencer_route_violations, OpenROAD on sky130hd | 0 | 0 |
@@ -104,8 +106,8 @@ predecoders, extracted, with sixteen extracted cells on its bitlines.
 | retention_qsnm_mismatch_worst, 50 samples, extracted cell | fs_hot | 40 mV min | 80.9 mV least |
 | read_mismatch_worst, 30 samples, read errors | ss_cold | 0 | 0 in every sample |
 | read_mismatch_worst, 30 samples, read errors | sf_cold | 0 | 0 in every sample |
-| read_split, least bitline split at SAE | ss_cold | 120 mV min | 986 mV |
-| read_split, least bitline split at SAE | sf_cold | 120 mV min | 1237 mV |
+| read_split, least bitline split at SAE | ss_cold | 120 mV min | 596 mV |
+| read_split, least bitline split at SAE | sf_cold | 120 mV min | 811 mV |
 
 The drawn blocks each have a configuration of kind analog with one short row
 at every corner. The table gives their size, their row and its figures.
@@ -115,7 +117,7 @@ at every corner. The table gives their size, their row and its figures.
 | row slice (`ulvr_row_slice`) | 12.80 x 2.535 | 41.9 | wordline_rise, RS to WL at 90% (ns) | 0.4 max | 0.203 | 0.332 | 0.152 | 0.293 | 0.239 |
 | predecoder (`ulvr_predecoder`) | 9.10 x 8.66 | 78.8 | predecode_delay, slowest address edge (ns) | 0.4 max | 0.225 | 0.349 | 0.183 | 0.316 | 0.275 |
 | column slice (`ulvr_column_slice`) | 7.00 x 23.55 | 164.9 | column_read_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| | | | least split at SAE (mV) | | 1185 | 1237 | 1216 | 1370 | 803 |
+| | | | least split at SAE (mV) | | 527 | 556 | 583 | 729 | 336 |
 | switch driver (`ulvr_switch_driver`) | 13.00 x 5.00 | 65.0 | switch_vvdd_wake, VVDD one cycle after wake (%) | 95 min | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | | | | switch_off_before_header (ns) | 0 min | 1.08 | 1.93 | 0.74 | 1.58 | 1.59 |
 | | | | switch_header_gate_at_reton (mV) | 200 max | -4.8 | -6.0 | -3.7 | -5.9 | -3.7 |
@@ -141,10 +143,10 @@ with the schematic row and column leaf cells.
 
 | row (model against the extracted core) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| model_leakage_agreement, sum of both rails (%) | 20 max | 0.62 | 4.6 | 0.004 | 2.1 | 0.006 |
-| model_vdda_agreement (%) | 20 max | 3.5 | 0.29 | 5.4 | 0.70 | 5.0 |
-| model_vret_agreement (%) | 20 max | 0.64 | 4.7 | 0.05 | 2.1 | 0.02 |
-| read access, model, at the corner's temperature (ns) | | 2.06 | 3.24 | 1.57 | 2.74 | 2.57 |
+| model_leakage_agreement, sum of both rails (%) | 20 max | 0.61 | 4.0 | 0.005 | 2.2 | 0.006 |
+| model_vdda_agreement (%) | 20 max | 3.5 | 0.28 | 5.4 | 0.69 | 5.0 |
+| model_vret_agreement (%) | 20 max | 0.63 | 4.0 | 0.05 | 2.2 | 0.02 |
+| read access, model, at the corner's temperature (ns) | | 1.48 | 2.34 | 1.14 | 1.96 | 1.83 |
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and control clocks still and the whole macro draws 3.87 uA at
@@ -214,13 +216,16 @@ one, as the table shows.
 
 ## 4 Open items
 
-Two items stand in `signoff/pending`. The Schmitt-trigger mode of the cell is
+Three items stand in `signoff/pending`. The Schmitt-trigger mode of the cell is
 out of reach with the specification's fixed feedback gate, shown by the
 analysis and three recorded attempts of design note 1.2. The pull-ups are
 pfet_01v8 and not the specification's pfet_01v8_lvt, for the reasons and runs
 of design note 1.1, which the datasheet also records. The input registers,
 timing control and sequencer are not drawn yet, so the macro has no layout of
 its own and no abstract, and the wires from them to the bank are estimates.
+The whole CI run takes longer than its 30-minute aim on eight cores and
+longer than the 80 minutes on two cores that would leave room for the
+control block's extraction (`ci-wall-time`, section 5).
 
 ## 5 CPU time
 
