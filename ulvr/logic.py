@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-SOURCES = ["rtl/ulvr_sequencer.sv", "benches/logic/ulvr_macro_model.sv"]
+SOURCES = ["rtl/ulvr_sequencer.sv", "rtl/ulvr16x16.sv"]
 BENCH = "benches/logic/ulvr_sequencer_tb.sv"
 RESET = "benches/logic/ulvr_reset_tb.sv"
 ORDER = ["bench_failures", "reset_unknown_outputs", "bench_checks"]
@@ -57,7 +57,7 @@ def run(command, folder, log, cwd=None):
 
 
 def simulate(folder, top, bench):
-    """Compiles one top with the sequencer and the model, runs it and returns its output."""
+    """Compiles one top with the sequencer and the macro view, runs it and returns its output."""
     program = str(folder.resolve() / f"{top}.vvp")
     run(["iverilog", "-g2012", "-s", top, "-o", program] + SOURCES + [bench],
         folder, f"{top}.compile.log", cwd=".")

@@ -17,15 +17,15 @@ module ulvr_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
-    // One model with RET low, one with RET high
+    // One macro with RET low, one with RET high
     // ------------------------------------------------------------------------
 
-    ulvr_macro_model ret_low (
+    ulvr16x16 ret_low (
         .CLK (clk), .EN (1'b0), .WE (1'b0), .A (4'd0), .D (16'd0),
         .Q (q_low), .RET (1'b0), .RSTN (rstn), .RDY (rdy_low)
     );
 
-    ulvr_macro_model ret_high (
+    ulvr16x16 ret_high (
         .CLK (clk), .EN (1'b0), .WE (1'b0), .A (4'd0), .D (16'd0),
         .Q (q_high), .RET (1'b1), .RSTN (rstn), .RDY (rdy_high)
     );
@@ -33,16 +33,17 @@ module ulvr_reset_tb;
     // ------------------------------------------------------------------------
     // Unknown outputs
     // ------------------------------------------------------------------------
-    // Q is left out, because the sense amplifier latches are not reset and
-    // hold X until the first read, as the macro's do. Each output counts once,
-    // however many samples find it unknown.
+    // Q is left out, because the output latch is not reset and holds X until
+    // the first read. Each output counts once, however many samples find it
+    // unknown.
 
-    localparam int OUTPUTS = 10;
+    localparam int OUTPUTS = 12;
 
     logic [OUTPUTS-1:0] unknown = '0;
 
     function automatic logic [OUTPUTS-1:0] sample_outputs();
-        return {ret_low.sequencer.rdy,  ret_low.sequencer.park,  ret_low.sequencer.sleep,
+        return {rdy_low,                rdy_high,
+                ret_low.sequencer.rdy,  ret_low.sequencer.park,  ret_low.sequencer.sleep,
                 ret_low.header_off,     ret_low.reton,
                 ret_high.sequencer.rdy, ret_high.sequencer.park, ret_high.sequencer.sleep,
                 ret_high.header_off,    ret_high.reton};

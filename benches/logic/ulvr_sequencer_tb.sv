@@ -1,5 +1,5 @@
 // ============================================================================
-// ulvr_sequencer_tb.sv   self-checking sequencer bench around the macro model
+// ulvr_sequencer_tb.sv   self-checking sequencer bench on the macro view
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -24,7 +24,7 @@ module ulvr_sequencer_tb;
     logic [15:0] q;
     logic        rdy;
 
-    ulvr_macro_model model (
+    ulvr16x16 macro (
         .CLK  (clk),
         .EN   (en),
         .WE   (we),
@@ -59,7 +59,7 @@ module ulvr_sequencer_tb;
     endtask
 
     function automatic string outputs();
-        return $sformatf("rdy %b park %b sleep %b", rdy, model.park, model.sleep);
+        return $sformatf("rdy %b park %b sleep %b", rdy, macro.park, macro.sleep);
     endfunction
 
     // PARK may rise only at a clock edge, since between edges an accepted
@@ -68,12 +68,12 @@ module ulvr_sequencer_tb;
 
     always @(posedge clk) last_edge = $realtime;
 
-    always @(posedge model.park)
+    always @(posedge macro.park)
         check($realtime == last_edge,
               $sformatf("PARK rose %.2f ns after the last clock edge", $realtime - last_edge));
 
     task automatic expect_outputs(input logic [2:0] want, input string state);
-        check({rdy, model.park, model.sleep} === want,
+        check({rdy, macro.park, macro.sleep} === want,
               $sformatf("%s expected, %s", state, outputs()));
     endtask
 
@@ -83,16 +83,16 @@ module ulvr_sequencer_tb;
     int unsafe_before;
 
     task automatic begin_scenario();
-        losses_before = model.losses;
-        unsafe_before = model.unsafe_ready_edges;
+        losses_before = macro.losses;
+        unsafe_before = macro.unsafe_ready_edges;
     endtask
 
     task automatic end_scenario(input string name);
-        check(model.losses == losses_before,
-              $sformatf("%s: model lost its data (%s)", name, model.last_loss));
-        check(model.unsafe_ready_edges == unsafe_before,
+        check(macro.losses == losses_before,
+              $sformatf("%s: macro lost its data (%s)", name, macro.last_loss));
+        check(macro.unsafe_ready_edges == unsafe_before,
               $sformatf("%s: RDY high at %0d edges where an access would fail", name,
-                        model.unsafe_ready_edges - unsafe_before));
+                        macro.unsafe_ready_edges - unsafe_before));
     endtask
 
     // ------------------------------------------------------------------------
@@ -152,9 +152,9 @@ module ulvr_sequencer_tb;
         expect_outputs(3'b010, "PARK");
         tick();
         expect_outputs(3'b011, "SLEEP");
-        check(model.vvdd == model.VVDD_RETENTION,
+        check(macro.vvdd == macro.VVDD_RETENTION,
               $sformatf("VVDD on the retention switch 1 ns into SLEEP, found %s",
-                        model.vvdd.name()));
+                        macro.vvdd.name()));
         tick();
         expect_outputs(3'b011, "RETAIN");
     endtask
@@ -182,13 +182,19 @@ module ulvr_sequencer_tb;
         rstn = 1'b1;
         tick(3);
         expect_outputs(3'b100, "ACTIVE after reset");
+        check(q === 16'hxxxx, $sformatf("Q %b after power-up, before any read", q));
     endtask
 
     task automatic entry_and_wake();
         realtime ret_fall;
         begin_scenario();
         fill(16'h5a3c);
-        read_all("before entry");
+        check(q === 16'hxxxx, $sformatf("Q %b after writes, before any read", q));
+
+        // first read since power-up
+        read_word(4'd0, "before entry");
+        check((^q) !== 1'bx, $sformatf("Q %b after the first read", q));
+        for (int word = 1; word < 16; word++) read_word(word, "before entry");
 
         enter_retention();
         tick(2);
@@ -208,9 +214,9 @@ module ulvr_sequencer_tb;
         tick();
         expect_outputs(3'b100, "ACTIVE after wake");
         read_word(4'd9, "first read after wake");
-        check(model.read_time - ret_fall <= WAKE_LIMIT_NS,
+        check(macro.read_time - ret_fall <= WAKE_LIMIT_NS,
               $sformatf("first read valid %.1f ns after RET fell, limit %.0f",
-                        model.read_time - ret_fall, WAKE_LIMIT_NS));
+                        macro.read_time - ret_fall, WAKE_LIMIT_NS));
         read_all("after wake");
         end_scenario("entry and wake");
     endtask
@@ -274,11 +280,11 @@ module ulvr_sequencer_tb;
         // write sampled on the RET edge, then one attempt at the next edge
         write_on_ret_edge(4'd5, 16'hbeef, "the RET-edge write");
         expect_outputs(3'b000, "DRAIN after the RET-edge write");
-        refused = model.refused;
+        refused = macro.refused;
         {en, we, a, d} = {1'b1, 1'b1, 4'd7, ~expected[7]};
         tick();
         en = 1'b0;
-        check(model.refused == refused + 1, "write in DRAIN not refused");
+        check(macro.refused == refused + 1, "write in DRAIN not refused");
         tick(2);
         wake("after the RET-edge write");
         read_word(4'd5, "write sampled on the RET edge");
@@ -288,11 +294,11 @@ module ulvr_sequencer_tb;
         wait_ready("the RET-edge read");
         {en, we, a} = {1'b1, 1'b0, 4'd6};
         ret = 1'b1;
-        accepted = model.accepted;
+        accepted = macro.accepted;
         tick();
         en = 1'b0;
         #(PERIOD - 2 * DRIVE_NS);
-        check(q === expected[6] && model.accepted == accepted + 1,
+        check(q === expected[6] && macro.accepted == accepted + 1,
               $sformatf("read sampled on the RET edge gave %h, expected %h", q, expected[6]));
         tick(3);
         wake("after the RET-edge read");
@@ -310,8 +316,8 @@ module ulvr_sequencer_tb;
         begin_scenario();
         read_word(4'd8, "before the refused writes");
         last_q   = q;
-        accepted = model.accepted;
-        refused  = model.refused;
+        accepted = macro.accepted;
+        refused  = macro.refused;
 
         ret = 1'b1;
         tick();
@@ -322,10 +328,10 @@ module ulvr_sequencer_tb;
             attempts++;
         end
         en = 1'b0;
-        check(model.accepted == accepted,
-              $sformatf("%0d accesses accepted while RDY was low", model.accepted - accepted));
-        check(model.refused == refused + attempts,
-              $sformatf("%0d of %0d writes refused while RDY was low", model.refused - refused,
+        check(macro.accepted == accepted,
+              $sformatf("%0d accesses accepted while RDY was low", macro.accepted - accepted));
+        check(macro.refused == refused + attempts,
+              $sformatf("%0d of %0d writes refused while RDY was low", macro.refused - refused,
                         attempts));
         check(q === last_q, "Q changed while RDY was low");
         read_all("after writes attempted while RDY was low");
@@ -335,11 +341,11 @@ module ulvr_sequencer_tb;
     // Waits for the outputs to reach a state, at most the given edges.
     task automatic wait_outputs(input logic [2:0] want, input int limit, input string what);
         int edges = 0;
-        while ({rdy, model.park, model.sleep} !== want && edges < limit) begin
+        while ({rdy, macro.park, macro.sleep} !== want && edges < limit) begin
             tick();
             edges++;
         end
-        check({rdy, model.park, model.sleep} === want,
+        check({rdy, macro.park, macro.sleep} === want,
               $sformatf("%s not reached in %0d edges, %s", what, limit, outputs()));
     endtask
 
@@ -352,7 +358,7 @@ module ulvr_sequencer_tb;
         tick(2);
         // XOR reduction in place of $isunknown, which Icarus 13 gets wrong
         // on a concatenation
-        check(model.sleep === 1'b0 && (^{rdy, model.park}) !== 1'bx,
+        check(macro.sleep === 1'b0 && (^{rdy, macro.park}) !== 1'bx,
               $sformatf("entry began in reset or outputs unknown, %s", outputs()));
         rstn = 1'b1;
         wait_outputs(3'b011, RESET_EDGES + LONGEST_PATH, "RETAIN after reset with RET high");
@@ -385,7 +391,7 @@ module ulvr_sequencer_tb;
         #(RESET_AFTER_NS);
         rstn = 1'b0;
         #0.1;
-        check(rdy === 1'b0 && model.sleep === 1'b0,
+        check(rdy === 1'b0 && macro.sleep === 1'b0,
               $sformatf("reset in %s: RDY and SLEEP not cleared at once, %s", where, outputs()));
     endtask
 

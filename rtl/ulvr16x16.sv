@@ -1,10 +1,10 @@
 // ============================================================================
-// ulvr_macro_model.sv   behavioural ULVR16X16 around the real sequencer
+// ulvr16x16.sv   behavioural view of the ULVR16X16 macro
 // ============================================================================
 
 `timescale 1ns / 1ps
 
-module ulvr_macro_model #(
+module ulvr16x16 #(
     // Switch driver at tt, from signoff sim of switch_driver, schematic
     parameter realtime HEADER_OFF_NS  = 0.34,   // SLEEP rise to HDRG within 0.2 V of VDDA
     parameter realtime RETON_ON_NS    = 0.23,   // then to RETON above 10 %
@@ -25,7 +25,14 @@ module ulvr_macro_model #(
     output logic [15:0] Q,
     input  logic        RET,
     input  logic        RSTN,
-    output logic        RDY
+    output logic        RDY,
+
+    // Supplies are kept as ports so that the view drops in where the netlist
+    // goes. The view neither reads nor drives them.
+    inout  wire         VDDH,   // periphery and sequencer, on in retention
+    inout  wire         VDDA,   // source of the main header
+    inout  wire         VRET,   // retention rail and feedback gate bias
+    inout  wire         VSS     // ground
 );
 
     // ------------------------------------------------------------------------
@@ -126,6 +133,7 @@ module ulvr_macro_model #(
     logic [15:0] memory [16];
     int          losses;
     string       last_loss;
+    string       instance_name = $sformatf("%m");
 
     initial begin
         losses    = 0;
@@ -136,7 +144,7 @@ module ulvr_macro_model #(
         for (int word = 0; word < 16; word++) memory[word] = 'x;
         losses    = losses + 1;
         last_loss = why;
-        $display("model: data lost at %.2f ns: %s", $realtime, why);
+        $display("%s: data lost at %.2f ns: %s", instance_name, $realtime, why);
     endtask
 
     // ------------------------------------------------------------------------
@@ -159,6 +167,10 @@ module ulvr_macro_model #(
         refused            = 0;
         unsafe_ready_edges = 0;
     end
+
+    // The output latch powers up at mid-rail and is first set by the SAE of
+    // a read, so Q starts unknown and no reset clears it.
+    initial Q = 'x;
 
     function automatic logic array_ready();
         return park === 1'b0 && vvdd == VVDD_HEADER && settled === 1'b1;
@@ -193,8 +205,8 @@ module ulvr_macro_model #(
         ready_at_wordline = array_ready();
         if (!ready_at_wordline) begin
             unsafe_ready_edges = unsafe_ready_edges + 1;
-            $display("model: RDY high at an edge where an access fails, %.2f ns: %s",
-                     $realtime, array_state());
+            $display("%s: RDY high at an edge where an access fails, %.2f ns: %s",
+                     instance_name, $realtime, array_state());
         end
         if (enable !== 1'b1) return;
 
