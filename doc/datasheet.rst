@@ -1191,24 +1191,120 @@ comes from the model alone: its block runs repeat at each temperature with the
 process and rails of the corner (``model_temperature``). At ff_hot the model
 gives 0.019 nA at 0 C and 3.04 nA at 70 C.
 
+Behavioural view
+================
+
+The macro has a behavioural SystemVerilog view (``rtl/ulvr16x16.sv``) for
+simulation with the rest of a chip. It instantiates the sequencer RTL
+(``rtl/ulvr_sequencer.sv``), holds the array as a 16 by 16 memory and follows
+the switch driver and VVDD with fixed delays taken at tt. A read drives Q
+READ_NS after the sampling edge and a write lands at the falling edge. Q is
+unknown from power-up until the first read, because the output latch starts
+at mid-rail and is first set by the sense enable. Every word goes unknown
+when the retention sequence is broken, that is when the header and the
+retention switch conduct together, when VVDD floats for longer than
+FLOAT_LIMIT_NS, or when an accepted access meets parked bitlines or an
+unsettled VVDD. Each loss is printed with its cause.
+
+The view has no analog timing beyond these delays and models no supply
+level, leakage or power. The ports are listed below. They follow the pins of
+the subcircuit with buses in place of numbered pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - port
+     - direction
+     - width
+     - in the view
+   * - CLK
+     - input
+     - 1
+     - samples EN, WE, A, D and RET on the rising edge
+   * - EN, WE
+     - input
+     - 1
+     - access enable and write select, taken only while RDY is high
+   * - A
+     - input
+     - 4
+     - word address (A0 to A3)
+   * - D
+     - input
+     - 16
+     - write data (D0 to D15)
+   * - Q
+     - output
+     - 16
+     - read data (Q0 to Q15), unknown until the first read
+   * - RET, RSTN
+     - input
+     - 1
+     - retention request and reset, straight to the sequencer
+   * - RDY
+     - output
+     - 1
+     - from the sequencer
+   * - VDDH, VDDA, VRET, VSS
+     - inout
+     - 1
+     - supplies, neither read nor driven by the view
+
+The delays are module parameters with the values below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - parameter
+     - ns
+     - interval
+   * - HEADER_OFF_NS
+     - 0.34
+     - SLEEP rise to HDRG within 0.2 V of VDDA
+   * - RETON_ON_NS
+     - 0.23
+     - HDRG high to RETON above 10 %
+   * - RETON_OFF_NS
+     - 0.31
+     - SLEEP fall to RETON below 10 %
+   * - HEADER_ON_NS
+     - 0.78
+     - RETON low to HDRG 0.2 V below VDDA
+   * - VVDD_RISE_NS
+     - 5.99
+     - header on to VVDD at 95 % of VDDA
+   * - FLOAT_LIMIT_NS
+     - 1000
+     - longest floating VVDD that keeps the data
+   * - WORDLINE_NS
+     - 1.0
+     - sampling edge to the open wordline
+   * - READ_NS
+     - 2.1
+     - sampling edge to Q
+
+The view contains delays and processes that fork at the clock edge, so it is
+compiled by Icarus only and never by Yosys:
+
+.. code-block:: console
+
+   iverilog -g2012 -o macro.vvp rtl/ulvr_sequencer.sv rtl/ulvr16x16.sv testbench.sv
+
 Sequencer logic
 ===============
 
-The sequencer (``rtl/ulvr_sequencer.sv``) runs in Icarus inside a behavioural
-model of the macro (``benches/logic/ulvr_macro_model.sv``) that holds a 16 by
-16 memory and follows the switch driver with delays taken from the
-``switch_driver`` bench at tt. The model loses its data when the header and
-the retention switch conduct together, when VVDD floats for more than 1 us,
-and when an accepted access meets parked bitlines or an unsettled VVDD. The
-self-checking bench walks power-up, entry, 1 us of retention with the clock
-stopped, wake and read-back, RET dropped in DRAIN, PARK and SLEEP,
-back-to-back requests, accesses on the RET edge, writes attempted while RDY
-is low, RET held through reset from ACTIVE and from RETAIN, and RSTN asserted
-during a read and a write in ACTIVE, during a write in DRAIN and in PARK,
-SLEEP, RETAIN and WAKE. A monitor fails every rise of PARK away from a clock
-edge. A reset test
-drives RSTN with the clock running and RET at both levels and counts every
-unknown output. The figures below come from the ``logic`` bench
+The sequencer runs in Icarus inside the behavioural view of the previous
+section. The self-checking bench walks power-up, entry, 1 us of retention
+with the clock stopped, wake and read-back, RET dropped in DRAIN, PARK and
+SLEEP, back-to-back requests, accesses on the RET edge, writes attempted
+while RDY is low, RET held through reset from ACTIVE and from RETAIN, and
+RSTN asserted during a read and a write in ACTIVE, during a write in DRAIN
+and in PARK, SLEEP, RETAIN and WAKE. It also checks that Q stays unknown
+until the first read. A monitor fails every rise of PARK away from a clock
+edge. A reset test drives RSTN with the clock running and RET at both
+levels and counts every unknown output other than Q. The figures below come from the ``logic`` bench
 (``python3 -m ulvr.logic``) in the last whole sign-off run, and the planted
 fault from the same run.
 
