@@ -1285,7 +1285,7 @@ The delays are module parameters with the values below.
      - 1.0
      - sampling edge to the open wordline
    * - READ_NS
-     - 2.1
+     - 1.9
      - sampling edge to Q
 
 The view contains delays and processes that fork at the clock edge, so it is

@@ -12,10 +12,11 @@ module ulvr16x16 #(
     parameter realtime HEADER_ON_NS   = 0.78,   // then to HDRG 0.2 V below VDDA
     parameter realtime VVDD_RISE_NS   = 5.99,   // then to VVDD at 95 % of VDDA
 
-    // Hold limit, wordline and read_access at tt (extracted core)
+    // Hold limit, wordline at tt (extracted core), read_access at tt, 0 C
+    // (extracted bank)
     parameter realtime FLOAT_LIMIT_NS = 1000.0,
     parameter realtime WORDLINE_NS    = 1.0,
-    parameter realtime READ_NS        = 2.1
+    parameter realtime READ_NS        = 1.9
 ) (
     input  logic        CLK,
     input  logic        EN,
