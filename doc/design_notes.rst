@@ -1037,3 +1037,9 @@ shorter reset in the same runs. The current is still rising by about
 0.001 nA every 4 us at the end of the 400 us hold, as at that corner before
 (note 5.2), and signoff judged the figure unprinted in nA, so the leakage
 bench lists it as printed.
+
+With these cuts the whole CI run (``.ci/run`` in a fresh clone of 88273d0,
+empty HOME) took 2140 s and 177 CPU minutes on eight cores, against 2570 s
+and 196 CPU minutes before, and 5696 s held to two cores, against 6271 s.
+Both remain over their budgets of 30 and 80 minutes (``ci-wall-time`` in
+``signoff/pending``). The README gives the CPU time of each bench.

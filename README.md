@@ -229,50 +229,59 @@ control block's extraction (`ci-wall-time`, section 5).
 
 ## 5 CPU time
 
-The table gives the CPU time of one run of each bench in the last `.ci/run`
-on eight cores, taken as the time from the first to the last file of its run
-folder (one ngspice thread a run, six runs side by side, so each run is
-slower than it would be alone). A macro run on the extracted bank holds
-3.35 GB (resident size of one retention run at tt), so `make signoff` runs at
-most one run for every 3.6 GB of memory and one for each core that it may
-use, six on this 24 GB machine.
+The table gives the CPU time of one run of each bench in two `.ci/run`s on
+eight cores, of the commit before the read timing was placed again (75f22ca)
+and of the commit that cut the benches (88273d0, design note 11.13). Each
+figure is the time from the first to the last file of its run folder (one
+ngspice thread a run, six runs side by side, so each run is slower than it
+would be alone, and by a different amount in each CI run). A macro run on the
+extracted bank holds 3.34 GB (resident size of the largest process of the
+CI run), so `make signoff` runs at most one run for every 3.6 GB of memory
+and one for each core that it may use (`os.sched_getaffinity`), six on this
+24 GB machine with eight cores and two when held to two cores.
 
-| bench | runs in a sign-off | CPU time of one run |
-|---|---|---|
-| retention | 5 | 9.6 min (mean), 10.5 min (sf_cold) |
-| leakage | 5 | 6.2 min (mean), 7.2 min (tt) |
-| access | 10 | 4.5 min (mean), 4.9 min (tt, 0 C) |
-| active | 1 | 3.2 min |
-| model | 5, and 5 more for its planted fault | 2.3 min |
-| sense | 90 | 11 s |
-| qsnm_ret | 156 | 1.0 s |
-| qsnm_read | 5 | 0.8 s |
-| logic | 1, and 2 more for its planted faults | 0.2 s |
-| flow | 1 | 77 s |
-| bank_leakage (`ulvr_bank`) | 5 | 146 s (mean), 258 s (fs_hot) |
-| core_leakage (`ulvr_core`) | 5 | 64 s |
-| column_read (`ulvr_column_slice`) | 5 | 37 s |
-| predecoder (`ulvr_predecoder`) | 5 | 22 s |
-| switch_driver (`ulvr_switch_driver`) | 5, and 5 more for its planted fault | 15 s |
-| row_slice (`ulvr_row_slice`) | 5 | 6 s |
+| bench | runs in a sign-off | before | after |
+|---|---|---|---|
+| retention | 5 | 9.6 min (mean), 10.5 min (sf_cold) | 10.2 min (mean), 11.6 min (sf_cold) |
+| leakage | 5 | 6.2 min (mean), 7.2 min (tt) | 4.4 min (mean), 4.6 min (sf_cold) |
+| access | 10 | 4.5 min (mean), 4.9 min (tt, 0 C) | 4.4 min (mean), 4.8 min (tt, 70 C) |
+| active | 1 | 3.2 min | 3.2 min |
+| model | 5, and 5 more for its planted fault | 2.3 min | 1.8 min |
+| sense | 90 | 11 s | 16 s |
+| qsnm_ret | 156 | 1.0 s | 0.9 s |
+| qsnm_read | 5 | 0.8 s | 1.0 s |
+| logic | 1, and 2 more for its planted faults | 0.2 s | 0.2 s |
+| flow | 1 | 77 s | 80 s |
+| bank_leakage (`ulvr_bank`) | 5 | 146 s (mean), 258 s (fs_hot) | 28 s |
+| core_leakage (`ulvr_core`) | 5 | 64 s | 36 s |
+| column_read (`ulvr_column_slice`) | 5 | 37 s | 49 s |
+| predecoder (`ulvr_predecoder`) | 5 | 22 s | 16 s |
+| switch_driver (`ulvr_switch_driver`) | 5, and 5 more for its planted fault | 15 s | 11 s |
+| row_slice (`ulvr_row_slice`) | 5 | 6 s | 4 s |
 
-Every macro bench was profiled with ngspice's `rusage all`, and the
-retention, access and active benches now run with device bypass, which
-saves 10 to 15% of each run and moved its timing, charge and power figures
-by less than 0.4% (design note 11.11). The whole run came to 196 CPU minutes (the `user` time of `.ci/run`),
-against 227 before, and the last CI run (`.ci/run` in a fresh clone, eight
-cores, empty HOME) took 2570 s of wall time, against 2758 s. That is still
-13 minutes over the 30-minute aim. The next commit, which changes only
-documents and lets the run count follow the cores that `make` may use, was
-run the same way held to two cores (`taskset -c 0,1`, two runs at a time).
-It took 6271 s, 104.5 of the 120 minutes that CI may take, and gave every
-figure of the eight-core run. ulvr16x16 alone takes about 2070 s
-(1618 s for its rows and 425 s for its planted faults), because six
-memory-bound macro runs at a time carry 25 retention, leakage and access
-runs of 4 to 11 minutes each. The cuts tried and not kept are in design
-notes 11.10 and 11.11: the access bench with its writes replaced by initial
-conditions or with a coarser step, bypass and a settled stop on the leakage
-bench, and initial conditions on one node a cell. Every remaining macro run
-simulates what its row defines: the checkerboard written, held and read
-back, the 400 us leakage hold that the cold corners need to settle, and both
-reads of opposite data at both temperatures.
+The leakage, bank and core benches and the model's core deck now hold the
+checkerboard through switches that open before the first edge, in place of
+initial conditions, whose operating point cost about a second an iteration
+(design notes 11.11 and 11.13). The schedules hold reset for one edge in
+place of two, and the access bench and the model's read stop after their
+last read. The sense and column benches grew by a third to a half, because
+they now run the macro's own timing cells (design note 11.12). The retention
+bench is unchanged but for one reset edge, so its rise is the spread between
+CI runs.
+
+The whole run came to 177 CPU minutes (the `user` time of `.ci/run`),
+against 196 before. On eight cores (fresh clone, empty HOME) it took 2140 s
+of wall time, against 2570 s, which is still 6 minutes over the 30-minute
+aim. ulvr16x16 took 1580 s for its rows and 320 s for its planted faults. The
+same commit held to two cores (`taskset -c 0,1`, two runs at a time, fresh
+clone, empty HOME) took 5696 s (95 minutes) and 173 CPU minutes, against
+6271 s for the documents-only successor of 75f22ca, with 4571 s for the rows
+of ulvr16x16 and 571 s for its planted faults. That is over the 80 minutes
+that would leave room for the control block's extraction within CI's
+120-minute limit, so `ci-wall-time` stays in `signoff/pending`. On eight
+cores six memory-bound macro runs at a time carry 25 retention, leakage and
+access runs of 4 to 12 minutes each, and each of them simulates what its row
+defines: the checkerboard written, held and read back, the 400 us leakage
+hold that the cold corners need to settle, and both reads of opposite data
+at both temperatures. The cuts tried and not kept are in
+design notes 11.10, 11.11 and 11.13.
