@@ -1320,7 +1320,7 @@ fault from the same run.
      - result
    * - bench failures
      - 0
-     - 0 in 710 checks
+     - 0 in 713 checks
    * - outputs unknown after reset
      - 0
      - 0

@@ -90,7 +90,7 @@ The second table gives the rows that are judged at the typical corner only.
 | retention_qsnm_300mv (stretch), extracted cell | 40 mV min | 107.7 mV |
 | least bitline split at SAE over the 30 samples (mV) | 120 min | 584 |
 | active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.298 mW |
-| sequencer_bench_failures, Icarus | 0 | 0 of 710 checks |
+| sequencer_bench_failures, Icarus | 0 | 0 of 713 checks |
 | sequencer_reset_unknowns, Icarus | 0 | 0 |
 | sequencer_route_violations, OpenROAD on sky130hd | 0 | 0 |
 | sequencer_slack_slow, ss -40 C 1.60 V, 5% derate (ns) | 0 min | 0.639 (hold) |
@@ -285,3 +285,10 @@ defines: the checkerboard written, held and read back, the 400 us leakage
 hold that the cold corners need to settle, and both reads of opposite data
 at both temperatures. The cuts tried and not kept are in
 design notes 11.10, 11.11 and 11.13.
+
+The commit that adds the behavioural view (`rtl/ulvr16x16.sv`, which the
+logic bench now runs in place of its own macro model) and documents the runs
+above was run once more on eight cores in a fresh clone with an empty HOME
+(6b91484). It took 2156 s and 177 CPU minutes, every configuration ended
+`SIGNOFF PASS`, the logic bench made 713 checks with none failed, and every
+other figure matched the run of 88273d0.
