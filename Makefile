@@ -110,7 +110,7 @@ nosink: deps netlist sequencer layout
 clockrun: deps netlist sequencer layout
 	signoff sim $(CONFIG) leakage_clocked --corner ff_hot
 
-# the sequencer through the stock OpenROAD flow, outside signoff
+# the standard-cell blocks through the stock OpenROAD flow, outside signoff
 flow: deps
 	$(PYTHON) -m ulvr.flow
 

@@ -109,7 +109,40 @@ def test_repeated_figure_fails():
 def test_missing_netlist_fails(tmp_path):
     library = CASES / "flow_sta_hold_worse.log"
     with pytest.raises(FlowError):
-        flow.run_sta("fast", library, tmp_path, tmp_path, {})
+        flow.run_sta(flow.BLOCKS[0], "fast", library, tmp_path, tmp_path, {})
+
+
+# ----------------------------------------------------------------------------
+# Kept timing cells
+# ----------------------------------------------------------------------------
+
+def test_kept_cells_are_read():
+    counts = flow.dont_touch_counts(case("flow_dont_touch_timing.rpt"))
+    assert counts == {"dont_touch_delay_cells": 4, "dont_touch_clock_gates": 1}
+
+
+@pytest.mark.parametrize("name", ["flow_dont_touch_cut.rpt", "flow_dont_touch_garbled.rpt"])
+def test_bad_kept_cell_report_fails(name):
+    with pytest.raises(FlowError):
+        flow.dont_touch_counts(case(name))
+
+
+@pytest.mark.parametrize("text", ["", "dont_touch_clock_gates = 1\ndont_touch_clock_gates = 1\n"
+                                      "dont_touch_delay_cells = 4\n"])
+def test_empty_or_repeated_kept_cell_report_fails(text):
+    with pytest.raises(FlowError):
+        flow.dont_touch_counts(text)
+
+
+def test_missing_kept_cell_report_fails(tmp_path):
+    with pytest.raises(FlowError):
+        flow.read_text(tmp_path / "6_dont_touch.rpt")
+
+
+def test_every_block_has_its_flow_folder():
+    for block in flow.BLOCKS:
+        assert (block.folder / "config.mk").is_file()
+        assert (block.folder / "constraint.sdc").is_file()
 
 
 # ----------------------------------------------------------------------------

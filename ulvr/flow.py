@@ -1,5 +1,5 @@
 # ============================================================================
-# ulvr/flow.py   sequencer through the stock OpenROAD flow
+# ulvr/flow.py   standard-cell blocks through the stock OpenROAD flow
 # ============================================================================
 
 import json
@@ -13,11 +13,10 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN_DIR = ROOT / "flow" / "ulvr_sequencer"
-DESIGN = "ulvr_sequencer"
 PLATFORM = "sky130hd"
 VARIANT = "base"
 
@@ -33,6 +32,25 @@ LIBRARIES = {
 
 class FlowError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    design: str
+    delay_cells: int
+    clock_gates: int
+
+    @property
+    def folder(self):
+        return ROOT / "flow" / self.design
+
+
+# Kept delay cells and clock gates that each block's netlist instantiates
+BLOCKS = (
+    Block("aon",    "ulvr_aon",    delay_cells=0, clock_gates=1),
+    Block("timing", "ulvr_timing", delay_cells=4, clock_gates=1),
+)
 
 
 # ----------------------------------------------------------------------------
@@ -125,6 +143,28 @@ def worst_slack(figures):
     return min(figures["setup_slack_ns"], figures["hold_slack_ns"])
 
 
+DONT_TOUCH_NAMES = ("dont_touch_delay_cells", "dont_touch_clock_gates")
+
+
+def dont_touch_counts(text):
+    """Kept delay cells and clock gates in the final database."""
+    counts = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.match(r"^(\w+) = (\d+)$", line.strip())
+        if not match or match.group(1) not in DONT_TOUCH_NAMES:
+            raise FlowError(f"dont_touch report line {number} does not parse: {line.strip()!r}")
+        name, value = match.groups()
+        if name in counts:
+            raise FlowError(f"the dont_touch report gives {name} twice")
+        counts[name] = int(value)
+    for name in DONT_TOUCH_NAMES:
+        if name not in counts:
+            raise FlowError(f"the dont_touch report gives no {name}")
+    return counts
+
+
 def read_text(path):
     path = Path(path)
     if not path.is_file():
@@ -151,13 +191,13 @@ def run_logged(command, log, limit, cwd, env):
         raise FlowError(f"{command[0]} exited with {code}, see {log}")
 
 
-def run_flow(work, env, flow_home):
+def run_flow(block, work, env, flow_home):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     command = ["make", "-f", str(flow_home / "Makefile"),
                f"FLOW_HOME={flow_home}",
-               f"DESIGN_CONFIG={DESIGN_DIR / 'config.mk'}",
+               f"DESIGN_CONFIG={block.folder / 'config.mk'}",
                f"WORK_HOME={work}",
                f"FLOW_VARIANT={VARIANT}",
                f"NUM_CORES={THREADS}",
@@ -165,16 +205,16 @@ def run_flow(work, env, flow_home):
     run_logged(command, work / "flow.log", FLOW_LIMIT_S, work, env)
 
 
-def run_sta(corner, library, results, folder, env):
-    env = dict(env, ULVR_CORNER=corner, ULVR_LIB=str(library),
+def run_sta(block, corner, library, results, folder, env):
+    env = dict(env, ULVR_DESIGN=block.design, ULVR_CORNER=corner, ULVR_LIB=str(library),
                ULVR_NETLIST=str(results / "6_final.v"),
                ULVR_SPEF=str(results / "6_final.spef"),
-               ULVR_SDC=str(DESIGN_DIR / "constraint.sdc"))
+               ULVR_SDC=str(block.folder / "constraint.sdc"))
     for name in ("ULVR_LIB", "ULVR_NETLIST", "ULVR_SPEF"):
         if not Path(env[name]).is_file():
             raise FlowError(f"missing file {env[name]}")
-    log = folder / f"sta_{corner}.log"
-    command = ["sta", "-no_init", "-no_splash", "-exit", str(DESIGN_DIR / "final_sta.tcl")]
+    log = folder / f"sta_{block.name}_{corner}.log"
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "common" / "final_sta.tcl")]
     run_logged(command, log, STA_LIMIT_S, folder, env)
     figures = sta_figures(read_text(log))
     if figures["corner"] != corner:
@@ -194,6 +234,69 @@ def design_size(metrics_file):
 
 
 # ----------------------------------------------------------------------------
+# One block
+# ----------------------------------------------------------------------------
+
+def run_block(block, folder, env, flow_home, library_dir):
+    work = folder / block.design
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    run_flow(block, work, env, flow_home)
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    reports = work / "reports" / PLATFORM / block.design / VARIANT
+    results = work / "results" / PLATFORM / block.design / VARIANT
+    logs = work / "logs" / PLATFORM / block.design / VARIANT
+
+    # Route violations
+    in_report = drc_violations(read_text(reports / "5_route_drc.rpt"))
+    in_log = route_log_violations(read_text(logs / "5_2_route.log"))
+    if in_report != in_log:
+        raise FlowError(f"{block.design}: the DRC report holds {in_report} violations, the route log {in_log}")
+
+    # Kept timing cells
+    kept = dont_touch_counts(read_text(reports / "6_dont_touch.rpt"))
+    expected = {"dont_touch_delay_cells": block.delay_cells, "dont_touch_clock_gates": block.clock_gates}
+    if kept != expected:
+        raise FlowError(f"{block.design}: the final database keeps {kept}, the netlist has {expected}")
+
+    # Timing at each corner
+    figures = {corner: run_sta(block, corner, library_dir / name, results, folder, env)
+               for corner, name in LIBRARIES.items()}
+    cells, core_area = design_size(logs / "6_report.json")
+
+    return {
+        "route_violations": in_report,
+        "figures": figures,
+        "kept": kept,
+        "layout_drc": layout_drc_items(read_text(reports / "6_drc.lyrdb")),
+        "cells": cells,
+        "core_area": core_area,
+        "wall": wall,
+        "cpu": cpu,
+    }
+
+
+def print_block(block, result):
+    name = block.name
+    print(f"{name}_route_violations = {result['route_violations']}")
+    for corner, figures in result["figures"].items():
+        print(f"{name}_worst_slack_{corner}_ns = {worst_slack(figures):.4f}")
+    for corner, figures in result["figures"].items():
+        print(f"{name}_setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
+        print(f"{name}_hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
+    for kind, count in result["kept"].items():
+        print(f"{name}_{kind} = {count}")
+    print(f"{name}_layout_drc_violations = {result['layout_drc']}")
+    print(f"{name}_cells = {result['cells']}")
+    print(f"{name}_core_area_um2 = {result['core_area']:.1f}")
+    print(f"{name}_flow_wall_s = {result['wall']:.1f}")
+    print(f"{name}_flow_cpu_s = {result['cpu']:.1f}")
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -210,40 +313,17 @@ def main():
         raise FlowError(f"missing flow {flow_home / 'Makefile'}")
 
     env = dict(os.environ, FLOW_HOME=str(flow_home), PDK_ROOT=str(pdk_root))
-    work = folder / "work"
-    start = time.monotonic()
-    run_flow(work, env, flow_home)
-    wall = time.monotonic() - start
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    results = {block: run_block(block, folder, env, flow_home, library_dir) for block in BLOCKS}
 
-    # Route violations
-    reports = work / "reports" / PLATFORM / DESIGN / VARIANT
-    results = work / "results" / PLATFORM / DESIGN / VARIANT
-    logs = work / "logs" / PLATFORM / DESIGN / VARIANT
-    in_report = drc_violations(read_text(reports / "5_route_drc.rpt"))
-    in_log = route_log_violations(read_text(logs / "5_2_route.log"))
-    if in_report != in_log:
-        raise FlowError(f"the DRC report holds {in_report} violations, the route log {in_log}")
+    for block, result in results.items():
+        print_block(block, result)
 
-    layout_drc = layout_drc_items(read_text(reports / "6_drc.lyrdb"))
-
-    # Timing at each corner
-    figures = {corner: run_sta(corner, library_dir / name, results, folder, env)
-               for corner, name in LIBRARIES.items()}
-    cells, core_area = design_size(logs / "6_report.json")
-
-    print(f"route_violations = {in_report}")
+    # The worst of both blocks, under the names of the macro's flow rows
+    print(f"route_violations = {sum(result['route_violations'] for result in results.values())}")
     for corner in LIBRARIES:
-        print(f"worst_slack_{corner}_ns = {worst_slack(figures[corner]):.4f}")
-    for corner in LIBRARIES:
-        print(f"setup_slack_{corner}_ns = {figures[corner]['setup_slack_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures[corner]['hold_slack_ns']:.4f}")
-    print(f"layout_drc_violations = {layout_drc}")
-    print(f"cells = {cells}")
-    print(f"core_area_um2 = {core_area:.1f}")
-    print(f"flow_wall_s = {wall:.1f}")
-    print(f"flow_cpu_s = {cpu:.1f}")
+        worst = min(worst_slack(result["figures"][corner]) for result in results.values())
+        print(f"worst_slack_{corner}_ns = {worst:.4f}")
+    print(f"flow_cpu_s = {sum(result['cpu'] for result in results.values()):.1f}")
     return 0
 
 

@@ -1,20 +1,12 @@
 # ============================================================================
-# config.mk   sequencer on the stock sky130hd flow
+# config.mk   settings shared by the standard-cell blocks
 # ============================================================================
 
-ULVR_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-ULVR_ROOT     := $(abspath $(ULVR_FLOW_DIR)/../..)
-ULVR_LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+ULVR_COMMON_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ULVR_ROOT       := $(abspath $(ULVR_COMMON_DIR)/../..)
+ULVR_LIB_DIR    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-# ----------------------------------------------------------------------------
-# Design
-# ----------------------------------------------------------------------------
-
-export DESIGN_NAME        = ulvr_sequencer
-export DESIGN_NICKNAME    = ulvr_sequencer
 export PLATFORM           = sky130hd
-
-export VERILOG_FILES      = $(ULVR_ROOT)/rtl/ulvr_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(ULVR_FLOW_DIR)/constraint.sdc
 
@@ -36,13 +28,31 @@ export SLOW_LIB_FILES     = $(ULVR_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES     = $(ULVR_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ----------------------------------------------------------------------------
-# Floorplan
+# Pins
 # ----------------------------------------------------------------------------
-# The core must hold two met4 and met5 straps of the stock grid (27 um pitch).
+# Every signal pin sits on the top edge, which faces the bank.
 
-export DIE_AREA           = 0 0 60 60
-export CORE_AREA          = 10 10 50 50
-export PLACE_DENSITY      = 0.40
+export PLACE_PINS_ARGS    = -exclude left:* -exclude right:* -exclude bottom:*
+
+# ----------------------------------------------------------------------------
+# Hand-placed timing cells
+# ----------------------------------------------------------------------------
+# Timing-driven placement and repair remove buffer-function cells, the delay
+# cells among them, so the instances named in ULVR_DONT_TOUCH and their nets
+# are marked before the first repair in the floorplan stage and again before
+# global placement. Port buffers would add delay to the self-timed outputs,
+# so none are inserted.
+
+export PRE_FLOORPLAN_TCL     = $(ULVR_COMMON_DIR)/dont_touch.tcl
+export PRE_GLOBAL_PLACE_TCL  = $(ULVR_COMMON_DIR)/dont_touch.tcl
+export POST_FINAL_REPORT_TCL = $(ULVR_COMMON_DIR)/dont_touch_report.tcl
+export DONT_BUFFER_PORTS     = 1
+
+# The tree is built on CLK alone. Each gated clock keeps its kept net and
+# its gate as the only driver, as the hand design has it. The tree builder
+# fails on a kept net, and crashes on the control clock, which reaches gates
+# but no register.
+export CTS_ARGS              = -sink_clustering_enable -repair_clock_nets -clk_nets CLK
 
 # ----------------------------------------------------------------------------
 # Timing repair
@@ -51,7 +61,7 @@ export PLACE_DENSITY      = 0.40
 # set again against the built tree.
 
 export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(ULVR_FLOW_DIR)/post_cts.tcl
+export POST_CTS_TCL           = $(ULVR_COMMON_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.10
 export SETUP_SLACK_MARGIN     = 0.10
 export TNS_END_PERCENT        = 100
@@ -60,7 +70,7 @@ export TNS_END_PERCENT        = 100
 # Legalisation
 # ----------------------------------------------------------------------------
 
-export PRE_DETAIL_PLACE_TCL             = $(ULVR_FLOW_DIR)/padding.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(ULVR_FLOW_DIR)/padding.tcl
-export PRE_CTS_TCL                      = $(ULVR_FLOW_DIR)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL             = $(ULVR_FLOW_DIR)/padding.tcl
+export PRE_DETAIL_PLACE_TCL             = $(ULVR_COMMON_DIR)/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(ULVR_COMMON_DIR)/padding.tcl
+export PRE_CTS_TCL                      = $(ULVR_COMMON_DIR)/pre_cts.tcl
+export PRE_GLOBAL_ROUTE_TCL             = $(ULVR_COMMON_DIR)/padding.tcl

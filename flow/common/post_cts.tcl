@@ -2,6 +2,8 @@
 # post_cts.tcl   port delays against the built tree, then repair
 # ============================================================================
 
+source [file join [file dirname [info script]] dont_touch.tcl]
+
 set ::clock_tree_built 1
 source $::env(ULVR_SDC_FILE)
 

@@ -1,8 +1,8 @@
 # ============================================================================
-# final_sta.tcl   routed sequencer timing at one corner
+# final_sta.tcl   routed block timing at one corner
 # ============================================================================
 
-foreach name {ULVR_CORNER ULVR_LIB ULVR_NETLIST ULVR_SPEF ULVR_SDC} {
+foreach name {ULVR_DESIGN ULVR_CORNER ULVR_LIB ULVR_NETLIST ULVR_SPEF ULVR_SDC} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "final_sta: $name is not set"
         exit 1
@@ -15,7 +15,7 @@ foreach name {ULVR_CORNER ULVR_LIB ULVR_NETLIST ULVR_SPEF ULVR_SDC} {
 
 read_liberty $::env(ULVR_LIB)
 read_verilog $::env(ULVR_NETLIST)
-link_design ulvr_sequencer
+link_design $::env(ULVR_DESIGN)
 read_spef $::env(ULVR_SPEF)
 
 # The SDC sets port loads, which are only timed right once the SPEF is read

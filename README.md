@@ -181,7 +181,7 @@ CI, and their last results are in the design notes:
 | `make crossings` | the short block benches at the crossings of the ranges (section 7) |
 | `make wells` | the cell with its pFET wells on VDDH against the landed cell, five corners (datasheet, wells) |
 | `make plots` | the datasheet plots: retention waveform at tt, butterfly curves, model leakage from 0 to 70 C and model retention QSNM from 0.25 to 0.45 V |
-| `make flow` | the sequencer through the stock OpenROAD flow, as the `flow` bench runs it |
+| `make flow` | the always-on and timing blocks through the stock OpenROAD flow, as the `flow` bench runs them |
 
 ## 3 Sign-off
 
@@ -194,7 +194,7 @@ with DRC in both decks, LVS, extraction and one short row at every corner:
 `ulvr_cell`, `ulvr_core`, `ulvr_row_slice`, `ulvr_predecoder`,
 `ulvr_column_slice`, `ulvr_switch_driver` (with the header and retention
 switch as cells) and `ulvr_bank`. The model, the sequencer's Icarus bench and
-its OpenROAD flow are command benches of `signoff/ulvr16x16.toml` (`model`,
+the OpenROAD flow of the standard-cell blocks are command benches of `signoff/ulvr16x16.toml` (`model`,
 `logic`, `flow`), the last two with no corners. Only a run whose last line
 reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending` with its reason. The last CI run ended
