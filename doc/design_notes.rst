@@ -14,7 +14,8 @@ core was drawn and on the extracted core after it, as each note says. Section
 6 holds the layout, with extracted figures, and section 7 the crossings.
 Section 8 covers the Python model (``model`` bench, extracted cell and core),
 section 9 the sequencer's logic bench and flow, section 10 the benches
-behind the datasheet plots, and section 11 the drawn periphery and bank.
+behind the datasheet plots, section 11 the drawn periphery and bank, and
+section 12 the standard-cell blocks through the stock OpenROAD flow.
 
 1 Cell
 ======
@@ -1043,3 +1044,77 @@ empty HOME) took 2140 s and 177 CPU minutes on eight cores, against 2570 s
 and 196 CPU minutes before, and 5696 s held to two cores, against 6271 s.
 Both remain over their budgets of 30 and 80 minutes (``ci-wall-time`` in
 ``signoff/pending``). The README gives the CPU time of each bench.
+
+12 Standard-cell blocks
+=======================
+
+The standard cells form two blocks through the stock OpenROAD flow, because
+its power grid gives a block one supply. ``ulvr_aon`` (VDDH) holds the
+sequencer, the address and data registers, the accept gates, the access
+registers and the register clock gate. ``ulvr_timing`` (VDDP) holds the
+control clock gate, the clear pulse, PREB, WLEN, WREN and SAE with both
+delay chains. Both are structural netlists of kit cells in ``rtl/``, with the
+sequencer synthesised inside ``ulvr_aon``. Figures in this section come from
+the ``flow`` bench run on this machine.
+
+12.1 The access registers left the periphery rail
+-------------------------------------------------
+
+In ``spice/ulvr_control.spice`` the access registers take the AND of EN, WE
+and RDY on the control clock. Left in the timing block, they would capture
+EN and WE on VDDP, late at a lower periphery rail (design review R25), and
+the accept gates in the always-on block would send an unregistered signal
+into VDDP. The two registers (dfrtp_2 and dfrtp_1) therefore sit in
+``ulvr_aon`` and take the register clock of the dlclkp_4 in place of the
+control clock of the dlclkp_2. Their reset CLEAR_B comes back from the
+timing block, and the timing block has a park inverter of its own, so that
+PARK is the only other signal that crosses. Every other cell, size and
+connection is as in the hand netlist.
+
+ACCESS now leaves on a clock that drives 24 flip-flops, not eight cells, so
+WLEN can rise later than in the hand netlist. The macro benches still
+simulate ``ulvr_control.spice`` and will show the shift once the routed
+netlists replace it. CLEAR_B crosses from VDDP into VDDH and needs a level
+shifter once VDDP can sit below VDDH, like the outputs named in R20.
+
+12.2 Kept cells and clocks in the flow
+--------------------------------------
+
+The floorplan stage already runs a repair that removes buffers, ahead of
+global placement, so ``flow/common/dont_touch.tcl`` marks the named
+instances and every signal net on them before the floorplan and again
+before global placement. In the timing block every cell is kept. Its
+clock-inverter repair treats the WLEN inverter as a clock inverter, because
+the control clock reaches it, and failed when it tried to move the kept
+delay chain onto a clone. Port buffering is off in both blocks.
+
+The tree builder crashed (signal 11) on the control clock, which reaches
+gates but no register, and refuses to move a kept clock gate or a kept net.
+No tree is built. Every clock net is skipped, so each clock is driven as the
+netlist has it. In the always-on block a tree on CLK had put two levels of
+clkbuf_16 (0.46 ns at ss) ahead of the register clock gate, and hold repair
+then added 47 delay cells to the inputs, which change 0.15 ns after the
+edge. Without the tree it adds 27.
+
+The timing block's outputs are self-timed from the control clock and carry
+loads but no port delays, so its slack comes from the enable of its clock
+gate. The control clock stops at its gate in the constraints, so that no
+gating check is inferred where it meets ACCESS in the enable gates.
+
+The routed blocks give the figures below (slack is the worse of setup and
+hold at each corner, with a 5% derate).
+
+==============================  ============  ============
+figure                          ulvr_aon      ulvr_timing
+==============================  ============  ============
+die (um)                        60 x 50       42 x 42
+core area (um2)                 1891.8        949.7
+cells, taps included            95            27
+hold and repair buffers         28            0
+kept delay cells                0             4
+kept clock gates                1             1
+route violations                0             0
+slack, slow (ns)                0.291         0.379
+slack, fast (ns)                0.111         0.167
+flow CPU time (s)               117           70
+==============================  ============  ============

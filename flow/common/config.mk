@@ -3,7 +3,6 @@
 # ============================================================================
 
 ULVR_COMMON_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-ULVR_ROOT       := $(abspath $(ULVR_COMMON_DIR)/../..)
 ULVR_LIB_DIR    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export PLATFORM           = sky130hd
@@ -48,17 +47,11 @@ export PRE_GLOBAL_PLACE_TCL  = $(ULVR_COMMON_DIR)/dont_touch.tcl
 export POST_FINAL_REPORT_TCL = $(ULVR_COMMON_DIR)/dont_touch_report.tcl
 export DONT_BUFFER_PORTS     = 1
 
-# The tree is built on CLK alone. Each gated clock keeps its kept net and
-# its gate as the only driver, as the hand design has it. The tree builder
-# fails on a kept net, and crashes on the control clock, which reaches gates
-# but no register.
-export CTS_ARGS              = -sink_clustering_enable -repair_clock_nets -clk_nets CLK
-
 # ----------------------------------------------------------------------------
 # Timing repair
 # ----------------------------------------------------------------------------
-# Repair after the tree runs from the hook, once the port delays have been
-# set again against the built tree.
+# Repair after the clock stage runs from the hook, once the port delays have
+# been set again against the propagated clocks.
 
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(ULVR_COMMON_DIR)/post_cts.tcl

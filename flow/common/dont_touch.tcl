@@ -13,12 +13,9 @@ foreach name $::env(ULVR_DONT_TOUCH) {
     }
     $instance setDoNotTouch 1
 
-    # The clock input of a clock gate stays free for the tree builder, which
-    # fails on a clock net that it cannot buffer.
     foreach term [$instance getITerms] {
         set net [$term getNet]
         if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} continue
-        if {[[$term getMTerm] getName] eq "CLK"} continue
         $net setDoNotTouch 1
     }
 }

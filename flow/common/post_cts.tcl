@@ -1,8 +1,6 @@
 # ============================================================================
-# post_cts.tcl   port delays against the built tree, then repair
+# post_cts.tcl   port delays on propagated clocks, then repair
 # ============================================================================
-
-source [file join [file dirname [info script]] dont_touch.tcl]
 
 set ::clock_tree_built 1
 source $::env(ULVR_SDC_FILE)

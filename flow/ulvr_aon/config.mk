@@ -12,13 +12,16 @@ export VERILOG_FILES      = $(ULVR_FLOW_DIR)/../../rtl/ulvr_sequencer.sv \
 # Register clock gate
 export ULVR_DONT_TOUCH    = clkreg
 
+# Clock nets left without a tree
+export ULVR_CLOCK_NETS    = CLK clk_reg
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The core must hold two met4 and met5 straps of the stock grid (27 um pitch).
+# The hold buffers on the inputs fill about a quarter of the cell area.
 
-export DIE_AREA           = 0 0 70 55
-export CORE_AREA          = 5 5 65 50
-export PLACE_DENSITY      = 0.50
+export DIE_AREA           = 0 0 60 50
+export CORE_AREA          = 5 5 55 45
+export PLACE_DENSITY      = 0.65
 
 include $(ULVR_FLOW_DIR)/../common/config.mk

@@ -15,14 +15,17 @@ export ULVR_DONT_TOUCH    = parkinv clkctl clkdly1 clkdly2 clear clearsae \
                             preb wlennand wlen wrennand wren \
                             wlendly1 wlendly2 sae
 
+# Clock nets left without a tree
+export ULVR_CLOCK_NETS    = CLK clk_ctl
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The core must hold two met4 and met5 straps of the stock grid (27 um pitch),
-# which sets its size rather than the cells do.
+# The core must be about 29 um each way to hold a VDD and a VSS strap of the
+# stock grid on met4 and met5, which sets its size rather than the cells do.
 
-export DIE_AREA           = 0 0 55 55
-export CORE_AREA          = 5 5 50 50
+export DIE_AREA           = 0 0 42 42
+export CORE_AREA          = 5 5 37 37
 export PLACE_DENSITY      = 0.40
 
 include $(ULVR_FLOW_DIR)/../common/config.mk

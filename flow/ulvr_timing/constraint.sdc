@@ -20,8 +20,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # The control clock reaches gates only, no register, and shapes the access
-# timing with ACCESS. It stops at its clock gate, so that the tree builder
-# leaves it unbuffered and no gating check is inferred where it meets ACCESS.
+# timing with ACCESS. It stops at its clock gate, so that no gating check
+# is inferred where it meets ACCESS in the enable gates.
 set_sense -type clock -stop_propagation [get_pins clkctl/GCLK]
 
 # ----------------------------------------------------------------------------
