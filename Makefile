@@ -12,9 +12,9 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist sequencer layout pictures plots main nosink clockrun cellmode pullup wells crossings flow sim test pytest signoff pending clean
+.PHONY: all deps netlist blocks layout pictures plots main nosink clockrun cellmode pullup wells crossings flow sim test pytest signoff pending clean
 
-all: deps netlist sequencer layout main
+all: deps netlist blocks layout main
 
 # ----------------------------------------------------------------------------
 # Tools and packages
@@ -43,19 +43,6 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
-
-# ----------------------------------------------------------------------------
-# Sequencer
-# ----------------------------------------------------------------------------
-
-sequencer: build/spice/ulvr_sequencer.spice
-
-build/synth/ulvr_sequencer.json: rtl/ulvr_sequencer.sv scripts/synth_sequencer.tcl
-	@mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/ulvr_sequencer.log -c scripts/synth_sequencer.tcl
-
-build/spice/ulvr_sequencer.spice: build/synth/ulvr_sequencer.json scripts/gate_spice.py
-	$(PYTHON) scripts/gate_spice.py $< -o $@
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -91,31 +78,50 @@ doc/ulvr_%_layout.png: build/layout/ulvr_%.mag scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py --width $(PNG_WIDTH) build/layout/ulvr_$*.gds $@
 
 # datasheet plots: retention waveform, butterflies, model leakage and QSNM records
-plots: deps netlist sequencer layout
+plots: deps netlist blocks layout
 	$(PYTHON) scripts/datasheet_plots.py
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
+# Standard-cell blocks
+# ----------------------------------------------------------------------------
+# Both blocks go through the stock OpenROAD flow once; the top's layout reads
+# their GDS, and the routed DEF becomes the SPICE that LVS and the benches use.
+
+BLOCK_SOURCES := rtl/ulvr_aon.sv rtl/ulvr_timing.sv rtl/ulvr_sequencer.sv ulvr/flow.py \
+                 $(wildcard flow/common/* flow/ulvr_aon/* flow/ulvr_timing/*)
+BLOCK_SPICE   := build/spice/ulvr_aon.spice build/spice/ulvr_timing.spice
+
+blocks: $(BLOCK_SPICE)
+
+build/blocks/stamp: $(BLOCK_SOURCES) | build/deps.stamp
+	$(PYTHON) -m ulvr.flow build
+	@touch $@
+
+build/spice/%.spice: build/blocks/stamp scripts/def_spice.py scripts/gate_spice.py
+	$(PYTHON) scripts/def_spice.py build/blocks/$*.def -o $@
+
+# ----------------------------------------------------------------------------
 
 # main job: the retention bench at the typical corner
-main: deps netlist sequencer layout
+main: deps netlist blocks layout
 	signoff sim $(CONFIG) retention --corner tt
 
 # retention with a VRET source that cannot sink, at the corner that dumps most charge
-nosink: deps netlist sequencer layout
+nosink: deps netlist blocks layout
 	signoff sim $(CONFIG) retention_nosink --corner ff_hot
 
 # retention current with CLK left running, at the leakage corner
-clockrun: deps netlist sequencer layout
+clockrun: deps netlist blocks layout
 	signoff sim $(CONFIG) leakage_clocked --corner ff_hot
 
-# the standard-cell blocks through the stock OpenROAD flow, outside signoff
-flow: deps
+# the standard-cell blocks' judgement (route, kept cells, slack), outside signoff
+flow: blocks
 	$(PYTHON) -m ulvr.flow
 
 # one bench at one corner: make sim BENCH=qsnm_ret CORNER=fs_hot
-sim: netlist sequencer layout
+sim: netlist blocks layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -158,7 +164,7 @@ wells: netlist
 	cat $(WELL_OUT)/well_vddh.log; exit $$status
 
 # short block benches at the crossings of the ranges
-crossings: netlist sequencer layout
+crossings: netlist blocks layout
 	@mkdir -p build/crossings
 	@signoff sim benches/crossings/crossings.toml $(CROSS_BENCHES) \
 	    --out build/crossings/run -j 2 > build/crossings/crossings.log 2>&1; \
@@ -189,7 +195,7 @@ pytest: deps
 # the cores that this process may use.
 JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.6))))")
 
-signoff: netlist sequencer layout
+signoff: netlist blocks layout
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run -j $(JOBS) $$config || exit 1; \

@@ -1,6 +1,6 @@
 * ============================================================================
-* macro_levels.inc   hand-written levels above the leaf cells
+* macro_levels.inc   macro top and its routed standard-cell blocks
 * ============================================================================
 .include spice/ulvr16x16.spice
-.include spice/ulvr_control.spice
-.include build/spice/ulvr_sequencer.spice
+.include build/spice/ulvr_aon.spice
+.include build/spice/ulvr_timing.spice

@@ -2,7 +2,7 @@
 # config.mk   settings shared by the standard-cell blocks
 # ============================================================================
 
-ULVR_COMMON_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+export ULVR_COMMON_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ULVR_LIB_DIR    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export PLATFORM           = sky130hd
@@ -29,9 +29,10 @@ export FAST_LIB_FILES     = $(ULVR_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
-# Every signal pin sits on the top edge, which faces the bank.
+# Every pin is placed at the position that the top's straps expect, in the
+# block's own pins.tcl; the pin placer then has none left to move.
 
-export PLACE_PINS_ARGS    = -exclude left:* -exclude right:* -exclude bottom:*
+export IO_CONSTRAINTS     = $(ULVR_FLOW_DIR)/pins.tcl
 
 # ----------------------------------------------------------------------------
 # Hand-placed timing cells
