@@ -99,7 +99,7 @@ build/blocks/stamp: $(BLOCK_SOURCES) | build/deps.stamp
 	$(PYTHON) -m ulvr.flow build
 	@touch $@
 
-build/spice/%.spice: build/blocks/stamp scripts/def_spice.py scripts/gate_spice.py
+build/spice/%.spice: build/blocks/stamp scripts/def_spice.py
 	$(PYTHON) scripts/def_spice.py build/blocks/$*.def -o $@
 
 # ----------------------------------------------------------------------------

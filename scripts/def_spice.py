@@ -13,12 +13,46 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gate_spice import DEFAULT_CELLS, POWER_PINS, SUPPLIES, GateSpiceError, read_subckt_ports  # noqa: E402
+POWER_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+SUPPLIES = ["VDD", "VSS"]
+
+DEFAULT_CELLS = os.path.join(
+    os.environ.get("PDK_ROOT", "/opt/pdk"),
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+)
 
 
-class DefSpiceError(GateSpiceError):
+class DefSpiceError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Kit subcircuit ports
+# ----------------------------------------------------------------------------
+
+def read_subckt_ports(path):
+    """Port list of every .subckt in a SPICE file, continuation lines joined."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DefSpiceError(f"cannot read cell SPICE {path}: {error}") from error
+
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    ports = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            ports[fields[1]] = [field for field in fields[2:] if "=" not in field]
+    if not ports:
+        raise DefSpiceError(f"no .subckt found in {path}")
+    return ports
 
 
 # ----------------------------------------------------------------------------
@@ -178,7 +212,7 @@ def main(argv=None):
         except OSError as error:
             raise DefSpiceError(f"cannot read DEF {args.def_file}: {error}") from error
         spice, counts = to_spice(text, cell_ports, source=os.path.basename(args.def_file))
-    except GateSpiceError as error:
+    except DefSpiceError as error:
         print(f"def_spice: {error}", file=sys.stderr)
         return 1
 

@@ -118,3 +118,10 @@ def test_committed_bank_preset_matches_its_generator():
     assert committed.read_text() == text
     assert "spreset0 xdut.xcore_xarray_xr0c0_q preset_0 preset_hold 0 preset_switch" in text
     assert "spreset1 xdut.xcore_xarray_xr0c0_qb 0 preset_hold 0 preset_switch" in text
+
+
+def test_committed_macro_preset_matches_its_generator():
+    committed = Path(__file__).parent.parent / "benches" / "macro_leakage_ic.inc"
+    text = stimulus.retention_preset_text("macro", stimulus.MACRO_CELL_NODE)
+    assert committed.read_text() == text
+    assert "spreset0 xdut.xbank_xcore_xarray_xr0c0_q preset_0 preset_hold 0 preset_switch" in text

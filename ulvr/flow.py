@@ -38,18 +38,15 @@ class FlowError(Exception):
 class Block:
     name: str
     design: str
-    delay_cells: int
-    clock_gates: int
 
     @property
     def folder(self):
         return ROOT / "flow" / self.design
 
 
-# Kept delay cells and clock gates that each block's netlist instantiates
 BLOCKS = (
-    Block("aon",    "ulvr_aon",    delay_cells=0, clock_gates=1),
-    Block("timing", "ulvr_timing", delay_cells=4, clock_gates=1),
+    Block("aon",    "ulvr_aon"),
+    Block("timing", "ulvr_timing"),
 )
 
 

@@ -430,32 +430,50 @@ def run_margins(folder, header, netlist, root, hold=None, name="margins"):
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPLIT_VOLTS = 0.12          # least split at SAE that the sense rows accept
 PROBE_AMPERES = 10e-6       # bitline charge probe
-SLICE_EDGE = 25e-9          # second clock edge, which reads row 1
+SLICE_RESET_EDGES = (1e-9, 2.5e-9, 4e-9)   # short edges that bring the sequencer to ACTIVE
+SLICE_READS = (10e-9, 30e-9)                # edges that read row 0, then row 1
+SLICE_EDGE = SLICE_READS[1]
+SLICE_STOP = SLICE_EDGE + 5e-9              # Q has settled 5 ns after the edge
+
+
+def slice_clock(edge=stimulus.EDGE):
+    """Clock of the slice: three short pulses through reset, then two reads."""
+    points = [(0.0, 0)]
+    pulses = [(start, 0.6e-9) for start in SLICE_RESET_EDGES]
+    pulses += [(start, stimulus.PERIOD / 2 - edge) for start in SLICE_READS]
+    for start, high in pulses:
+        points += [(start, 0), (start + edge, 1), (start + edge + high, 1), (start + 2 * edge + high, 0)]
+    return "pwl(" + " ".join(f"{time:.4g} {'{vdd}' if level else 0}" for time, level in points) + ")"
 
 
 def slice_lines(bits=stimulus.BITS, words=stimulus.WORDS):
     """Periphery of the macro with row 0 and column 0 of extracted cells.
 
     Row 0 stores 0x0000 and row 1 stores 0xFFFF, so the second read turns
-    every output from 0 to 1 and column 0 sees its whole bitline load.
+    every output from 0 to 1 and column 0 sees its whole bitline load. The
+    routed always-on and timing blocks drive it from their own reset.
     """
     lines = []
-    pins = {"en": "{vdd}", "we": "0", "rdy": "{vdd}", "park": "0"}
+    pins = {"en": "{vdd}", "we": "0", "ret": "0"}
     pins.update({f"d{bit}": "0" for bit in range(bits)})
     pins.update({f"a{bit}": "0" for bit in range(1, 4)})
     for name, level in pins.items():
         lines.append(f"vin_{name} {name}_src 0 {level}")
         lines.append(f"rin_{name} {name}_src {name} {stimulus.SOURCE_OHMS}")
     edge = f"{stimulus.EDGE:g}"
-    lines.append(f"vin_clk clk_src 0 pulse(0 {{vdd}} 5n {edge} {edge} 9.85n 20n)")
+    lines.append(f"vin_clk clk_src 0 {slice_clock()}")
     lines.append(f"rin_clk clk_src clk {stimulus.SOURCE_OHMS}")
-    lines.append(f"vin_a0 a0_src 0 pwl(0 0 15.5n 0 {15.5e-9 + stimulus.EDGE:g} {{vdd}})")
+    lines.append(f"vin_rstn rstn_src 0 pwl(0 0 0.5n 0 {0.5e-9 + stimulus.EDGE:g} {{vdd}})")
+    lines.append(f"rin_rstn rstn_src rstn {stimulus.SOURCE_OHMS}")
+    switch = SLICE_READS[0] + 10.5e-9
+    lines.append(f"vin_a0 a0_src 0 pwl(0 0 {switch:g} 0 {switch + stimulus.EDGE:g} {{vdd}})")
     lines.append(f"rin_a0 a0_src a0 {stimulus.SOURCE_OHMS}")
 
     data = " ".join(f"d{bit}" for bit in range(bits))
     registered = " ".join(f"dr{bit}" for bit in range(bits))
-    lines.append(f"xcontrol clk en we a0 a1 a2 a3 {data} rdy park ar0 ar1 ar2 ar3 {registered}"
-                 " preb wlen wren sae vddp 0 ulvr_control")
+    lines.append(f"xaon a0 a1 a2 a3 access ar0 ar1 ar2 ar3 clear_b clk {data} {registered}"
+                 " en park rdy ret rstn sleep we write_access vddh 0 ulvr_aon")
+    lines.append("xtiming access clear_b clk park preb sae wlen wren write_access vddp 0 ulvr_timing")
     lines.append("xpredecode_low  ar0 ar1 wlen pl0 pl1 pl2 pl3 vddp 0 ulvr_predecoder")
     lines.append("xpredecode_high ar2 ar3 vddp ph0 ph1 ph2 ph3 vddp 0 ulvr_predecoder")
     for row in range(words):
@@ -480,11 +498,17 @@ READ_DECK = """\
 .include {header}
 .include {netlist}
 .include {stdcells}
-.include {root}/spice/ulvr_control.spice
+.include {root}/build/spice/ulvr_aon.spice
+.include {root}/build/spice/ulvr_timing.spice
 
-.option klu
+* An inner node of the write access flip-flop floats at the operating point
+* while the access and timing blocks close their loop through CLEAR_B, and
+* the solver finds no operating point. Every node gets 1 Tohm to ground,
+* which draws at most 2 pA against the 10 uA bitline probe.
+.option klu rshunt=1e12
 .csparam half = {{vdd/2}}
 vvddp  vddp  0  {{vdd}}
+vvddh  vddh  0  {{vdd}}
 vvvdd  vvdd  0  {{vdd}}
 vvret  vret  0  {{vret}}
 
@@ -507,12 +531,12 @@ iprobe blc   0  pwl(0 0 1n 0 1.01n {probe} 3n {probe} 3.01n 0)
 .control
 set num_threads=1
 save v(clk) v(wl1) v(sae) v(q0) v(bl0) v(blb0) v(blc) i(vbl)
-* the read is on the edge at 25 ns, and Q has settled 5 ns later
-tran 5p 30n 0 20p
+* the second read's edge is the fifth, and Q has settled 5 ns after it
+tran 5p {stop} 0 20p
 meas tran bitline_current avg i(vbl) from=0.5n to=1n
 meas tran probe_v1 find v(blc) at=1.5n
 meas tran probe_v2 find v(blc) at=2.5n
-meas tran clock_edge when v(clk)=$&half rise=2
+meas tran clock_edge when v(clk)=$&half rise=5
 meas tran wordline_up when v(wl1)=$&half rise=1
 meas tran sense_up when v(sae)=$&half rise=2
 meas tran output_up when v(q0)=$&half rise=1
@@ -554,7 +578,7 @@ def run_read(folder, header, netlist, root):
         raise ModelError(f"no standard-cell netlist at {stdcells}")
     deck = READ_DECK.format(header=header, netlist=netlist, stdcells=stdcells, root=root,
                             column=column_lines(), slice=slice_lines(),
-                            probe=f"{PROBE_AMPERES:g}")
+                            probe=f"{PROBE_AMPERES:g}", stop=f"{SLICE_STOP:g}")
     values = run_deck(folder, "read", deck, READ_NAMES)
     if values["read_current"] <= 0 or values["bitline_farads"] <= 0:
         raise ModelError(f"read current {values['read_current']:.4g} A or bitline capacitance "
