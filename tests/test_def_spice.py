@@ -49,6 +49,12 @@ def test_pins_follow_the_kit_order():
                                        "sky130_fd_sc_hd__dfrtp_1"]
 
 
+def test_a_net_takes_the_name_of_its_pin():
+    text, _ = convert(small())
+    assert "hold_q" not in text
+    assert instance(text, "xhold")[-2] == "Y1"
+
+
 def test_taps_fillers_and_open_outputs_are_kept():
     text, counts = convert(small())
     assert counts == {"sky130_fd_sc_hd__tapvpwrvgnd_1": 1, "sky130_fd_sc_hd__inv_1": 1,
@@ -70,6 +76,7 @@ def test_taps_fillers_and_open_outputs_are_kept():
     (lambda text: text.replace("( hold CLK )", "( hold CLK ) ( ghost A )"), "not placed"),
     (lambda text: text.replace("( tie HI )", "( tie HI ) ( stage\\[1\\] A )"), "on nets"),
     (lambda text: text.replace("USE GROUND", "USE SIGNAL"), "supply pins"),
+    (lambda text: text.replace("( PIN CLK )", "( PIN CLK ) ( PIN A )"), "reaches pins"),
 ])
 def test_garbled_def_fails(edit, message):
     with pytest.raises(def_spice.DefSpiceError, match=message):

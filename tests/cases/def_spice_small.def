@@ -13,7 +13,7 @@ COMPONENTS 5 ;
       + SOURCE DIST + PLACED ( 8000 0 ) N ;
 END COMPONENTS
 PINS 6 ;
-    - Y\[1\] + NET Y\[1\] + DIRECTION OUTPUT + USE SIGNAL
+    - Y\[1\] + NET hold_q + DIRECTION OUTPUT + USE SIGNAL
       + PORT + LAYER met2 ( -140 -400 ) ( 140 400 ) + FIXED ( 3000 9600 ) N ;
     - A + NET A + DIRECTION INPUT + USE SIGNAL
       + PORT + LAYER met2 ( -140 -400 ) ( 140 400 ) + FIXED ( 1000 400 ) N ;
@@ -35,7 +35,7 @@ NETS 5 ;
       + ROUTED met2 ( 1000 400 ) ( 1000 2000 ) ;
     - Y\[0\] ( PIN Y\[0\] ) ( stage\[1\] Y ) ( hold D ) + USE SIGNAL
       + ROUTED met1 ( 1500 2000 ) ( 2000 2000 ) ;
-    - Y\[1\] ( PIN Y\[1\] ) ( hold Q ) + USE SIGNAL ;
+    - hold_q ( PIN Y\[1\] ) ( hold Q ) + USE SIGNAL ;
     - CLK ( PIN CLK ) ( hold CLK ) + USE CLOCK ;
     - one ( tie HI ) ( hold RESET_B ) + USE SIGNAL ;
 END NETS
