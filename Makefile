@@ -52,8 +52,9 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 PYTHON_EXE ?= $(PYTHON)
 
 LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/ulvr_*.tcl))
+MACRO      := build/layout/ulvr16x16.mag build/lef/ulvr16x16.lef
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO)
 
 # Each script writes its .mag and a GDS copy beside it for the pictures.
 build/layout/%.mag: layout/%.tcl layout/magic_setup.tcl
@@ -64,6 +65,13 @@ build/layout/%.mag: layout/%.tcl layout/magic_setup.tcl
 build/layout/ulvr_core.mag: build/layout/ulvr_cell.mag build/layout/ulvr_header.mag build/layout/ulvr_retsw.mag
 build/layout/ulvr_bank.mag: build/layout/ulvr_core.mag build/layout/ulvr_row_slice.mag \
     build/layout/ulvr_predecoder.mag build/layout/ulvr_column_slice.mag build/layout/ulvr_switch_driver.mag
+build/layout/ulvr16x16.mag: build/layout/ulvr_bank.mag build/blocks/stamp
+
+# abstract of the macro, obstructions over all but the pins
+build/lef/%.lef: build/layout/%.mag
+	@mkdir -p build/lef
+	printf 'addpath build/layout\nload $*\nlef write build/lef/$*.lef -hide\nquit -noprompt\n' | $(MAGIC)
+	@test -s $@
 
 PICTURES   := cell core row_slice predecoder column_slice switch_driver bank
 PNG_WIDTH  ?= 1200

@@ -14,8 +14,9 @@ core was drawn and on the extracted core after it, as each note says. Section
 6 holds the layout, with extracted figures, and section 7 the crossings.
 Section 8 covers the Python model (``model`` bench, extracted cell and core),
 section 9 the sequencer's logic bench and flow, section 10 the benches
-behind the datasheet plots, section 11 the drawn periphery and bank, and
-section 12 the standard-cell blocks through the stock OpenROAD flow.
+behind the datasheet plots, section 11 the drawn periphery and bank,
+section 12 the standard-cell blocks through the stock OpenROAD flow, and
+section 13 the macro's top layout.
 
 1 Cell
 ======
@@ -1118,3 +1119,93 @@ slack, slow (ns)                0.291         0.379
 slack, fast (ns)                0.111         0.167
 flow CPU time (s)               117           70
 ==============================  ============  ============
+
+13 Top layout
+=============
+
+``layout/ulvr16x16.tcl`` places the bank at the origin, the timing block
+with its lower left corner at (-40, -88) and the always-on block at
+(-102, -96), and joins them with straight straps. The five outputs of the
+timing block rise on metal2 into the bank's pins above them. The other 25
+nets between the blocks and the bank run on metal3 tracks 0.70 um apart in
+the channel from y -46 to -26, with metal2 verticals at each end. SLEEP and
+the DR tracks lie lowest, so that the band for the column level shifters
+(x 0 to 112, 12 um under the bank) holds only the tracks of DR0 to DR6, left
+of x 48. The column outputs and the always-on block's inputs drop on metal2
+to the bottom edge, and CLK reaches the timing block on a metal3 track
+under the blocks. The area right of column 15 (x 112 to 117 above y -26)
+is left empty for the VDDP header and the VDDM switches.
+
+=================  ============  =========  ======================================
+pins               layer         edge       source
+=================  ============  =========  ======================================
+CLK EN WE A D      metal2        bottom     always-on block's inputs
+RET RSTN RDY       metal2        bottom     always-on block
+Q0 to Q15          metal2        bottom     bank's column outputs
+VDDH VSS           metal4        bottom     bank's straps at x 117.4 and 118.8
+VDDA VRET          metal4        top        header's metal1 bar, core's VRET ring
+=================  ============  =========  ======================================
+
+VSS and VDDH also run on metal3 rails under the blocks, which the blocks'
+metal4 stripes reach through via3. The always-on block's VDD is VDDH. The
+timing block's VDD stripe climbs on metal4 to the bank's VDDP bus, so the
+periphery rail joins VDDH only through the bank's own strap.
+
+Figures in this section come from ``signoff run
+signoff/ulvr16x16_macro.toml --only drc,lvs,lef -j 2``, run on this
+machine, and the outline from the saved ``build/layout/ulvr16x16.gds``.
+
+==============================  ========================================
+figure                          value
+==============================  ========================================
+outline (um)                    222.22 x 152.50
+area (um2)                      33888.55
+DRC, KLayout and Magic          0 and 0 violations
+LVS                             4653 devices and 46 ports, unique match
+LEF                             3 of 3 items
+extraction CPU time (s)         5.3
+netgen CPU time (s)             0.7
+==============================  ========================================
+
+13.1 Magic's implants broke the kit cells' nsdm spacing
+-------------------------------------------------------
+
+Read from the flow's GDS and written again by Magic, the timing block's
+dlclkp_2 failed nsdm.1 and licon.4 in KLayout's deck, while the block's own
+GDS is clean. Magic rebuilds the implants from its diffusion types and left
+a notch 0.375 um wide in the nsdm. The blocks are now read with ``gds
+readonly``, so every GDS written from the top copies their cells from the
+flow's files, which are named by their full path.
+
+13.2 PARK was an open port of the routed always-on block
+--------------------------------------------------------
+
+The first LVS joined the top's PARK net to no device of the always-on
+block. Its netlist has ``assign PARK = PARK2``, and the routed DEF puts the
+PARK pin on the net PARK2, which ``scripts/def_spice.py`` wrote under the
+DEF net's name. The PARK port was left open and the park buffer drove an
+inner net. A net that reaches a block pin now takes the pin's name, and two
+pins on one net are refused (``tests/test_def_spice.py``). Only the
+always-on block's netlist changed, at PARK.
+
+13.3 The block pins are not drawn metal
+---------------------------------------
+
+With the cells read-only, LVS found the channel's nets open at the
+always-on block, and DRC found metal2 necks under 0.14 um at its bottom
+pins. The flow's GDS holds each pin on the pin purpose alone, and the
+router's wire stops up to 0.7 um inside the edge and up to 0.26 um off the
+pin's centre, so the straps' 0.4 um overlap met some wires at a corner and
+missed others, and the LEF check found pins off their net's metal. Every strap now ends in a metal2 pad over the pin and the
+wire's end. The first pads, 0.42 um wide and 1.2 um deep, stood 0.11 um from
+the wires' first jogs, 0.07 um from a branch of AR1 and 0.13 um from the
+timing block's WREN wire. The pads are now 0.80 um deep on the bottom edges
+and 1.00 um on the always-on block's top edge, and those of the top edges
+keep to the pin's width of 0.28 um.
+
+13.4 Via stacks under the metal3 minimum area
+---------------------------------------------
+
+The stacked via2 and via3 that lift VDDA and VRET onto metal4 had only
+their 0.44 um metal3 pads, 0.19 um2 against the 0.24 um2 minimum. Each
+stack now has a 0.60 um metal3 pad.

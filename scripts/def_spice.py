@@ -86,19 +86,29 @@ def read_components(text):
 
 
 def read_nets(text):
-    """(instance, pin) to net, from each net's connections before its routing."""
-    joined = {}
+    """(instance, pin) to net, from each net's connections before its routing.
+
+    A net that reaches a block pin takes the pin's name, since an assign in
+    the netlist (PARK = PARK2) leaves the pin on a net of another name.
+    """
+    joined, pinned = {}, {}
     for statement in section(text, "NETS"):
         fields = statement.split(None, 2)
         net = unescape(fields[1])
         head = fields[2].split("+", 1)[0] if len(fields) > 2 else ""
-        for instance, pin in re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head):
+        connections = re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head)
+        pins = [unescape(pin) for instance, pin in connections if instance == "PIN"]
+        if len(pins) > 1:
+            raise DefSpiceError(f"net {net} reaches pins {', '.join(pins)}")
+        if pins:
+            pinned[net] = pins[0]
+        for instance, pin in connections:
             if instance == "PIN":
                 continue
             key = (unescape(instance), pin)
             if key in joined:
                 raise DefSpiceError(f"pin {pin} of {key[0]} is on nets {joined[key]} and {net}")
-            joined[key] = net
+            joined[key] = pinned.get(net, net)
     return joined
 
 

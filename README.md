@@ -186,24 +186,27 @@ CI, and their last results are in the design notes:
 ## 3 Sign-off
 
 The project needs `signoff`, the sign-off command of this machine kind. It
-judges eight configurations. `signoff/ulvr16x16.toml` includes the locked
+judges nine configurations. `signoff/ulvr16x16.toml` includes the locked
 limits `signoff/ulvr16x16.limits.toml` and holds every bench and row of the
 macro, with the drawn blocks given their layouts so that they are simulated
 extracted. Each drawn block has a configuration of kind analog of its own,
 with DRC in both decks, LVS, extraction and one short row at every corner:
 `ulvr_cell`, `ulvr_core`, `ulvr_row_slice`, `ulvr_predecoder`,
 `ulvr_column_slice`, `ulvr_switch_driver` (with the header and retention
-switch as cells) and `ulvr_bank`. The model, the sequencer's Icarus bench and
+switch as cells) and `ulvr_bank`. `signoff/ulvr16x16_macro.toml` judges the
+macro's top layout, the bank with both routed standard-cell blocks, for DRC,
+LVS and its LEF abstract (design note 13). The model, the sequencer's Icarus bench and
 the OpenROAD flow of the standard-cell blocks are command benches of `signoff/ulvr16x16.toml` (`model`,
 `logic`, `flow`), the last two with no corners. Only a run whose last line
 reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending` with its reason. The last CI run ended
-`SIGNOFF PASS` on all eight configurations, and `make test` closes its log
+failed is listed in `signoff/pending` with its reason. The last CI run, from
+before the macro's configuration, ended `SIGNOFF PASS` on all eight, and `make test` closes its log
 with the list in `signoff/pending`.
 
-Six planted faults are `[[fault]]` entries, each a patch in `tests/faults/`
-that signoff applies to a copy of the project. The last CI run caught every
-one, as the table shows.
+Seven planted faults are `[[fault]]` entries, each a patch in `tests/faults/`
+that signoff applies to a copy of the project. The last CI run caught each of
+the first six, as the table shows; the top's fault was checked by hand on a
+copy.
 
 | patch | configuration | slip | caught by |
 |---|---|---|---|
@@ -213,6 +216,7 @@ one, as the table shows.
 | `bank_row_via_one_track_off.patch` | `ulvr_bank` | row 6 joined to the predecoded track one pitch off (PL3 in place of PL2) | LVS, nets PL0 to PL3 unmatched |
 | `sequencer_skips_drain.patch` | `ulvr16x16` | sequencer goes from ACTIVE straight to PARK | `sequencer_bench_failures`, 208 failed checks |
 | `sequencer_reset_parks.patch` | `ulvr16x16` | sequencer's reset lands in WAKE, which parks the bitlines at once | `sequencer_bench_failures`, 116 failed checks |
+| `top_dr5_strap_one_track_off.patch` | `ulvr16x16_macro` | the bank's DR5 strap lands on the DR6 track of the channel | LVS, DR nets unmatched |
 
 ## 4 Open items
 
@@ -220,9 +224,10 @@ Three items stand in `signoff/pending`. The Schmitt-trigger mode of the cell is
 out of reach with the specification's fixed feedback gate, shown by the
 analysis and three recorded attempts of design note 1.2. The pull-ups are
 pfet_01v8 and not the specification's pfet_01v8_lvt, for the reasons and runs
-of design note 1.1, which the datasheet also records. The input registers,
-timing control and sequencer are not drawn yet, so the macro has no layout of
-its own and no abstract, and the wires from them to the bank are estimates.
+of design note 1.1, which the datasheet also records. The macro's layout and
+abstract are drawn (design note 13), but the macro benches still simulate the
+hand netlist of the control with estimated wires to the bank (design note
+12.1).
 The whole CI run takes longer than its 30-minute aim on eight cores and
 longer than the 80 minutes on two cores that would leave room for the
 control block's extraction (`ci-wall-time`, section 5).
