@@ -83,7 +83,8 @@ xload14 q14 0 0 vload vload qload14 sky130_fd_sc_hd__inv_4
 xload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_4
 xloadrdy rdy 0 0 vload vload rdyload sky130_fd_sc_hd__inv_4
 
-* Checkerboard held at its retention levels until 1 ns
+* Checkerboard held at its retention levels until 30 ns, after the
+* sequencer has reached RETAIN and VVDD has fallen to VRET
 .include benches/macro_leakage_ic.inc
 
 * Output latches start in one known state, as after a read of zeros.
@@ -108,7 +109,9 @@ xloadrdy rdy 0 0 vload vload rdyload sky130_fd_sc_hd__inv_4
 * Run and read-out
 * ----------------------------------------------------------------------------
 
-* Leakage is read in the last of two 1 us windows, which must agree within 2%.
+* Leakage is read in the last of two 1 us windows. settle_pct gives their
+* difference, and at the cold corners the standard cells on VDDH are still
+* settling downwards, so the figure errs high.
 .option klu gmin=1e-15 method=gear
 .tran 0.1n 4u 0 100n
 

@@ -16,10 +16,10 @@
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
-+ v(q12) v(q13) v(q14) v(q15) v(ret) v(vret) v(xdut.xbank.vvdd) i(vret) v(clk) v(rdy)
++ v(q12) v(q13) v(q14) v(q15) v(ret) v(vret) v(xdut.xbank_vvdd) i(vret) v(clk) v(rdy)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata retention_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
-+ v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ret) v(vret) v(xdut.xbank.vvdd) i(vret) v(clk) v(rdy)
++ v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ret) v(vret) v(xdut.xbank_vvdd) i(vret) v(clk) v(rdy)
 .endc

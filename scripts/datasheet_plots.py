@@ -32,7 +32,7 @@ BUTTERFLY_MODES = {
 BUTTERFLY_COLUMNS = ("v-sweep", "ret_qb_in", "ret_q_out", "ret_q_in", "ret_qb_out",
                      "read_qb_in", "read_q_out", "read_q_in", "read_qb_out")
 
-RETENTION_COLUMNS = ("time", "v(clk)", "v(ret)", "v(rdy)", "v(vret)", "v(xdut.xbank.vvdd)", "v(q0)")
+RETENTION_COLUMNS = ("time", "v(clk)", "v(ret)", "v(rdy)", "v(vret)", "v(xdut.xbank_vvdd)", "v(q0)")
 LEAKAGE_COLUMNS = ("corner", "temp_c", "vdda_na", "vret_na", "total_na")
 QSNM_COLUMNS = ("corner", "vret_v", "qsnm_mv")
 
@@ -208,7 +208,7 @@ def plot_retention(path, png, run_name):
     panels = (
         (("v(clk)", "CLK"),),
         (("v(ret)", "RET"), ("v(rdy)", "RDY")),
-        (("v(xdut.xbank.vvdd)", "VVDD"), ("v(vret)", "VRET")),
+        (("v(xdut.xbank_vvdd)", "VVDD"), ("v(vret)", "VRET")),
         (("v(q0)", "Q[0]"),),
     )
     figure, axes = plt.subplots(len(panels), 2, sharey="row", figsize=(WIDTH_INCH, 5.6),

@@ -62,7 +62,7 @@ def test_read_columns_known_values():
     table = plots.read_columns(case("datasheet_retention.txt"), "time")
     assert table["time"][3] == pytest.approx(30e-9)
     assert table["v(rdy)"][3] == 0.0
-    assert table["v(xdut.xbank.vvdd)"][4] == pytest.approx(1.2)
+    assert table["v(xdut.xbank_vvdd)"][4] == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("text, message", [

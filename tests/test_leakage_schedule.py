@@ -28,12 +28,12 @@ def read_waves(plan, word, delay=4e-9):
 def test_preset_sets_q_high_for_a_one():
     targets = stimulus.preset_targets([(0, 0x0001), (3, 0x8000)])
     assert len(targets) == 4 * stimulus.BITS
-    assert targets[:4] == [("xdut.xbank.xcore_xarray_xr0c0_q", "{vdd}"),
-                           ("xdut.xbank.xcore_xarray_xr0c0_qb", "0"),
-                           ("xdut.xbank.xcore_xarray_xr0c1_qb", "{vdd}"),
-                           ("xdut.xbank.xcore_xarray_xr0c1_q", "0")]
-    assert targets[-2:] == [("xdut.xbank.xcore_xarray_xr3c15_q", "{vdd}"),
-                            ("xdut.xbank.xcore_xarray_xr3c15_qb", "0")]
+    assert targets[:4] == [("xdut.xbank_xcore_xarray_xr0c0_q", "{vdd}"),
+                           ("xdut.xbank_xcore_xarray_xr0c0_qb", "0"),
+                           ("xdut.xbank_xcore_xarray_xr0c1_qb", "{vdd}"),
+                           ("xdut.xbank_xcore_xarray_xr0c1_q", "0")]
+    assert targets[-2:] == [("xdut.xbank_xcore_xarray_xr3c15_q", "{vdd}"),
+                            ("xdut.xbank_xcore_xarray_xr3c15_qb", "0")]
 
 
 def test_preset_switches_hold_q_high_for_a_one():
@@ -41,12 +41,12 @@ def test_preset_switches_hold_q_high_for_a_one():
     switches = [line.split() for line in lines if line.startswith("s")]
     assert len(switches) == 4 * stimulus.BITS
     nodes = {fields[1]: fields[2] for fields in switches}
-    assert nodes["xdut.xbank.xcore_xarray_xr0c0_q"] == "preset_0"
-    assert nodes["xdut.xbank.xcore_xarray_xr0c0_qb"] == "0"
-    assert nodes["xdut.xbank.xcore_xarray_xr0c1_q"] == "0"
-    assert nodes["xdut.xbank.xcore_xarray_xr0c1_qb"] == "preset_0"
-    assert nodes["xdut.xbank.xcore_xarray_xr3c15_q"] == "preset_0"
-    assert nodes["xdut.xbank.xcore_xarray_xr3c14_q"] == "0"
+    assert nodes["xdut.xbank_xcore_xarray_xr0c0_q"] == "preset_0"
+    assert nodes["xdut.xbank_xcore_xarray_xr0c0_qb"] == "0"
+    assert nodes["xdut.xbank_xcore_xarray_xr0c1_q"] == "0"
+    assert nodes["xdut.xbank_xcore_xarray_xr0c1_qb"] == "preset_0"
+    assert nodes["xdut.xbank_xcore_xarray_xr3c15_q"] == "preset_0"
+    assert nodes["xdut.xbank_xcore_xarray_xr3c14_q"] == "0"
     assert all(fields[3:] == ["preset_hold", "0", "preset_switch"] for fields in switches)
     assert lines[0] == "vpreset_0 preset_0 0 {vdd}"
 
@@ -122,6 +122,7 @@ def test_committed_bank_preset_matches_its_generator():
 
 def test_committed_macro_preset_matches_its_generator():
     committed = Path(__file__).parent.parent / "benches" / "macro_leakage_ic.inc"
-    text = stimulus.retention_preset_text("macro", stimulus.MACRO_CELL_NODE)
+    text = stimulus.retention_preset_text("macro", stimulus.CELL_NODE, 30e-9)
     assert committed.read_text() == text
     assert "spreset0 xdut.xbank_xcore_xarray_xr0c0_q preset_0 preset_hold 0 preset_switch" in text
+    assert "vpreset_hold preset_hold 0 pwl(0 1 30.0000n 1 30.1000n 0)" in text

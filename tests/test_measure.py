@@ -138,7 +138,7 @@ def retention_waves(delay=4e-9, flip=None, ret_fall_late=0.0):
     wake = times[plan.hold_start + 1] + stimulus.INPUT_DELAY + ret_fall_late
     waves["v(ret)"] = np.where((time > times[plan.hold_start - 4]) & (time < wake), VDD, 0.0)
     waves["v(vret)"] = np.full_like(time, 0.4)
-    waves["v(xdut.xbank.vvdd)"] = np.full_like(time, 0.403)
+    waves["v(xdut.xbank_vvdd)"] = np.full_like(time, 0.403)
     waves["i(vret)"] = np.zeros_like(time)
     return plan, waves
 

@@ -84,11 +84,11 @@ def main(argv):
     periphery = window_average(time, vector(waves, "i(vddh)"),
                                hold + settled * WINDOW, hold + (settled + 1) * WINDOW)
     end = time[-1]
-    bitlines = [name for name in waves if name.startswith("v(xdut.xbank.bl")]
+    bitlines = [name for name in waves if name.startswith("v(xdut.xbank_bl")]
     if len(bitlines) != 2 * stimulus.BITS:
         raise WaveError(f"{len(bitlines)} bitline vectors, {2 * stimulus.BITS} expected")
     parked = max(abs(value_at(time, waves[name], end)) for name in bitlines)
-    vvdd = value_at(time, vector(waves, "v(xdut.xbank.vvdd)"), end)
+    vvdd = value_at(time, vector(waves, "v(xdut.xbank_vvdd)"), end)
     vret = value_at(time, vector(waves, "v(vret)"), end)
 
     print(f"retention_na = {final['sum'] * 1e9:.3f}")

@@ -67,7 +67,7 @@ def entry_figures(waves, plan):
     times = stimulus.edge_times(plan.cycles)
     vret = vector(waves, "v(vret)")
     wake_edge = times[plan.hold_start + 1]
-    offset = (value_at(time, vector(waves, "v(xdut.xbank.vvdd)"), wake_edge)
+    offset = (value_at(time, vector(waves, "v(xdut.xbank_vvdd)"), wake_edge)
               - value_at(time, vret, wake_edge))
 
     entry = (time >= times[plan.hold_start - 3]) & (time <= wake_edge)
