@@ -76,11 +76,14 @@ build/lef/%.lef: build/layout/%.mag
 PICTURES   := cell core row_slice predecoder column_slice switch_driver bank
 PNG_WIDTH  ?= 1200
 
-pictures: $(foreach block,$(PICTURES),doc/ulvr_$(block)_layout.png)
+pictures: $(foreach block,$(PICTURES),doc/ulvr_$(block)_layout.png) doc/ulvr16x16_layout.png
 
 # tall and small blocks get narrower pictures
 doc/ulvr_column_slice_layout.png: PNG_WIDTH = 300
 doc/ulvr_predecoder_layout.png doc/ulvr_switch_driver_layout.png: PNG_WIDTH = 600
+
+doc/ulvr16x16_layout.png: build/layout/ulvr16x16.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py --width $(PNG_WIDTH) build/layout/ulvr16x16.gds $@
 
 doc/ulvr_%_layout.png: build/layout/ulvr_%.mag scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py --width $(PNG_WIDTH) build/layout/ulvr_$*.gds $@

@@ -1061,7 +1061,7 @@ the ``flow`` bench run on this machine.
 12.1 The access registers left the periphery rail
 -------------------------------------------------
 
-In ``spice/ulvr_control.spice`` the access registers take the AND of EN, WE
+In the hand netlist of the control the access registers take the AND of EN, WE
 and RDY on the control clock. Left in the timing block, they would capture
 EN and WE on VDDP, late at a lower periphery rail (design review R25), and
 the accept gates in the always-on block would send an unregistered signal
@@ -1073,10 +1073,9 @@ PARK is the only other signal that crosses. Every other cell, size and
 connection is as in the hand netlist.
 
 ACCESS now leaves on a clock that drives 24 flip-flops, not eight cells, so
-WLEN can rise later than in the hand netlist. The macro benches still
-simulate ``ulvr_control.spice`` and will show the shift once the routed
-netlists replace it. CLEAR_B crosses from VDDP into VDDH and needs a level
-shifter once VDDP can sit below VDDH, like the outputs named in R20.
+WLEN rises later than in the hand netlist (note 12.4). CLEAR_B crosses from
+VDDP into VDDH and needs a level shifter once VDDP can sit below VDDH, like
+the outputs named in R20.
 
 12.2 Kept cells and clocks in the flow
 --------------------------------------
@@ -1119,6 +1118,65 @@ slack, slow (ns)                0.291         0.379
 slack, fast (ns)                0.111         0.167
 flow CPU time (s)               117           70
 ==============================  ============  ============
+
+12.3 Pins, SPICE and the operating point
+----------------------------------------
+
+Each block's pins are placed by ``flow/<block>/pins.tcl`` at the positions
+that the top's straps expect, so the pin placer has none left to move. The
+timing block's WLEN, SAE, PARK, WREN and PREB sit straight below the bank's
+pins of the same name.
+
+``make blocks`` runs the flow once into ``build/blocks``.
+``scripts/def_spice.py`` writes each routed DEF as SPICE in the kit's port
+order, with the taps and fillers as placed (the flow placed no decap cells).
+That netlist is the LVS reference of the top and the netlist of the blocks
+in every simulation. The ``flow`` bench judges that same build: route
+violations, the kept cells in the final database and the slack of OpenSTA
+at the slow and fast corners.
+
+With the two blocks closing the loop from ACCESS through SAE to CLEAR_B, the
+model's read slice found no operating point. An inner node of the write
+access flip-flop was reported singular in every gmin and source step, and
+the transient operating point did not finish in seven minutes. Each block
+alone converged. The model's read deck therefore gives every node 1 Tohm to
+ground (``rshunt``), which draws at most 2 pA against its 10 uA bitline
+probe. The macro benches reach their operating point through the transient
+fallback in a few seconds, and the leakage benches carry no shunt.
+
+12.4 The read on the drawn wires
+--------------------------------
+
+The access bench was run with the control lines saved on the whole
+extracted macro (``signoff sim`` of a scratch copy of ``access`` at ss_cold,
+0 C, and at tt, 27 C). Times are from the CLK edge at 50% of the supply, for
+the first read of the bench, against the extracted bank with the hand
+netlist of the control and estimated wires (note 11.12).
+
+==================  ==============  ==============  ==============
+step                bank, ss_cold   macro, ss_cold  macro, tt 27 C
+==================  ==============  ==============  ==============
+ACCESS              not saved       1.420 ns        0.860 ns
+WLEN                1.024 ns        1.808 ns        1.108 ns
+PREB                1.200 ns        1.996 ns        1.232 ns
+wordline            1.80 ns         2.52 ns         1.56 ns
+SAE                 2.24 ns         3.40 ns         2.11 ns
+split at SAE        701 mV          1149 mV         1102 mV
+read access         2.947 ns        4.181 ns        2.588 ns
+==================  ==============  ==============  ==============
+
+The same bench on the routed blocks' SPICE with no wires read 2.804 ns at
+ss_cold and 1.811 ns at tt, so the extracted cells and wires of the blocks
+add about 1.2 and 0.8 ns. Two steps grow. ACCESS leaves on the register
+clock, which spans 24 flip-flops of the always-on block and reaches the
+timing block through the channel, and WLEN follows 0.4 ns after it. SAE
+follows WLEN by 1.59 ns against 1.22 ns on the bank, because the delay
+cells of its chain are slower with their drawn parasitics than in the kit's
+SPICE. The split at SAE is back above 1.1 V. Read access stays within its
+5 ns limit, and the sense and column benches, whose SAE follows the wordline
+sooner than on the macro, remain the pessimistic case for read_split. A
+clock gate of its own for the access registers and one delay cell fewer in
+the SAE chain would recover most of it.
 
 13 Top layout
 =============

@@ -229,8 +229,8 @@ reading of the plan.
 
 The plan for the drawn macro was reviewed in the same way, by a reader who
 had no part in it, against the landed layout, netlists and configurations.
-The findings that concern the control block and the top (R18 to R20) are
-answered with them. The two below concern the bank.
+R18 to R20 concern the control blocks and the top, and R21 and R22 the
+bank.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +241,43 @@ answered with them. The two below concern the bank.
      - severity
      - fix
      - covered by
+   * - R18
+     - The stock flow's timing-driven placement removes buffer-function
+       cells, and with them the SAE delay chain, the late WLEN and the
+       register clear pulse, which no slack figure sees.
+     - high
+     - ``flow/common/dont_touch.tcl`` marks the named delay and clock-gate
+       instances and their nets before the floorplan's repair and again
+       before global placement, and port buffering is off (design note
+       12.2).
+     - ``flow`` bench: the kept cells counted in each final database, held
+       by the rows ``timing_delay_cells_kept`` (4), ``timing_clock_gates_kept``
+       (1) and ``aon_clock_gates_kept`` (1), and every read row on the
+       whole extracted macro.
+   * - R19
+     - The top's LVS would compare the routed blocks with a hand netlist
+       that they no longer match, after port, hold and repair buffers,
+       taps and fillers were added.
+     - high
+     - ``scripts/def_spice.py`` writes each routed DEF as SPICE with its
+       taps and fillers as placed. It is the LVS reference of the top and
+       the netlist of the blocks in every simulation (design note 12.3).
+     - LVS of ``ulvr16x16`` in ``signoff/ulvr16x16_macro.toml`` (4653
+       devices, unique match), and ``tests/test_def_spice.py``. The first
+       LVS found the PARK port of the always-on block open, which the
+       converter now joins (design note 13.2).
+   * - R20
+     - One block of the stock flow has one supply, so the sequencer would
+       share the periphery rail.
+     - medium
+     - Two blocks: ``ulvr_aon`` on VDDH with the sequencer, the input and
+       accept registers and their clock gate, and ``ulvr_timing`` on VDDP.
+       The top joins the timing block's supply to the bank's VDDP bus only.
+       The level shifters on signals that leave VDDP come with the
+       low-voltage mode.
+     - LVS of the top, which matches each block's supply net, and the
+       retention and leakage benches on the whole extracted macro, which
+       read VDDH apart.
    * - R21
      - Once the switch driver is drawn, its row runs on the extracted
        driver, so a slip planted in the schematic alone leaves the
@@ -274,7 +311,7 @@ answered with them. The two below concern the bank.
 
 The drawn bank was reviewed again with its sign-off run profiled, and the
 plan of the low-voltage mode was read by a reviewer who had no part in it.
-The two findings below are answered now. R24, R25, R27 and R28 concern the
+R23, R25 and R26 are answered now. R24, R27 and R28 concern the
 low-voltage mode and are answered with it.
 
 .. list-table::
@@ -304,6 +341,15 @@ low-voltage mode and are answered with it.
      - Design notes 11.11 and 11.13, with the profile and the tables of CPU
        time and figures before and after, and the README's CPU time of each
        bench and wall time of CI.
+   * - R25
+     - Input registers on VDDP capture late at a lower periphery rail.
+     - high
+     - The address, data and access registers and their clock gate sit in
+       ``ulvr_aon`` on VDDH, and only registered signals (AR, DR, ACCESS,
+       WRITE_ACCESS, PARK) enter VDDP (design note 12.1).
+     - LVS of the top, with the registers in the always-on block's netlist
+       on VDDH. The low-voltage checkerboard with inputs changing 0.15 ns
+       after each edge comes with the low-voltage mode.
    * - R26
      - RSTN cleared the reset synchroniser at once and the state register
        landed in WAKE, whose PARK bit is set, so the park devices could

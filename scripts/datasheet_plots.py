@@ -240,7 +240,7 @@ def plot_retention(path, png, run_name):
                            fontsize=8)
     axes[0][0].set_title("write, entry", fontsize=8, loc="left")
     axes[0][1].set_title("wake, read", fontsize=8, loc="left")
-    figure.suptitle(f"Retention sequence at tt, extracted core in schematic periphery ({run_name})",
+    figure.suptitle(f"Retention sequence at tt, whole extracted macro, 0.1 ns step ({run_name})",
                     fontsize=9)
     figure.subplots_adjust(left=0.07, right=0.99, top=0.91, bottom=0.09, hspace=0.15)
     save(figure, png)
@@ -319,8 +319,8 @@ def plot_qsnm_rail(csv_path, png):
 
 def job_retention(reuse):
     out = os.path.join(BUILD, "retention")
-    simulate(CONFIG, "retention", ["tt"], out, reuse)
-    path = run_file(out, "retention", "tt", "retention_q.txt")
+    simulate(CONFIG, "retention_plot", ["tt"], out, reuse)
+    path = run_file(out, "retention_plot", "tt", "retention_q.txt")
     plot_retention(path, os.path.join(DOC, "retention_waveform.png"), out)
 
 
