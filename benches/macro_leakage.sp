@@ -21,18 +21,18 @@ vload  vload  0  {vdd}
 * ----------------------------------------------------------------------------
 * Entry into retention
 * ----------------------------------------------------------------------------
-* Seven short clock edges take the sequencer from reset through ACTIVE,
-* DRAIN, PARK and SLEEP to RETAIN by 13 ns, with RET high throughout. The
+* Seven clock edges at 50 MHz take the sequencer from reset through ACTIVE,
+* DRAIN, PARK and SLEEP to RETAIN by 130 ns, with RET high throughout. The
 * clock then stops low, as it may in retention.
 
-vin_rstn rstn 0 pwl(0 0 0.5n 0 0.65n {vdd})
+vin_rstn rstn 0 pwl(0 0 5n 0 5.15n {vdd})
 vin_ret  ret  0 {vdd}
 vin_clk  clk  0 pwl(
-+ 0 0 1n 0 1.15n {vdd} 1.85n {vdd} 2n 0 3n 0
-+ 3.15n {vdd} 3.85n {vdd} 4n 0 5n 0 5.15n {vdd} 5.85n {vdd}
-+ 6n 0 7n 0 7.15n {vdd} 7.85n {vdd} 8n 0 9n 0
-+ 9.15n {vdd} 9.85n {vdd} 10n 0 11n 0 11.15n {vdd} 11.85n {vdd}
-+ 12n 0 13n 0 13.15n {vdd} 13.85n {vdd} 14n 0)
++ 0 0 10n 0 10.15n {vdd} 20n {vdd} 20.15n 0 30n 0
++ 30.15n {vdd} 40n {vdd} 40.15n 0 50n 0 50.15n {vdd} 60n {vdd}
++ 60.15n 0 70n 0 70.15n {vdd} 80n {vdd} 80.15n 0 90n 0
++ 90.15n {vdd} 100n {vdd} 100.15n 0 110n 0 110.15n {vdd} 120n {vdd}
++ 120.15n 0 130n 0 130.15n {vdd} 140n {vdd} 140.15n 0)
 vin_en en 0 0
 vin_we we 0 0
 vin_a0 a0 0 0
@@ -83,7 +83,7 @@ xload14 q14 0 0 vload vload qload14 sky130_fd_sc_hd__inv_4
 xload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_4
 xloadrdy rdy 0 0 vload vload rdyload sky130_fd_sc_hd__inv_4
 
-* Checkerboard held at its retention levels until 30 ns, after the
+* Checkerboard held at its retention levels until 150 ns, after the
 * sequencer has reached RETAIN and VVDD has fallen to VRET
 .include benches/macro_leakage_ic.inc
 
@@ -117,7 +117,7 @@ xloadrdy rdy 0 0 vload vload rdyload sky130_fd_sc_hd__inv_4
 
 .control
 set num_threads=1
-save i(vvdda) i(vvret) i(vvddh) rdy
+save i(vvdda) i(vvret) i(vvddh) rdy v(xdut.park) v(xdut.sleep)
 run
 meas tran vdda_early avg i(vvdda) from=2u to=3u
 meas tran vdda_late  avg i(vvdda) from=3u to=4u
@@ -126,6 +126,8 @@ meas tran vret_late  avg i(vvret) from=3u to=4u
 meas tran vddh_early avg i(vvddh) from=2u to=3u
 meas tran vddh_late  avg i(vvddh) from=3u to=4u
 meas tran rdy_end    find v(rdy) at=4u
+meas tran park_end   find v(xdut.park) at=4u
+meas tran sleep_end  find v(xdut.sleep) at=4u
 let leakage_na = 1e9 * (abs(vdda_late) + abs(vret_late) + abs(vddh_late))
 let early_na   = 1e9 * (abs(vdda_early) + abs(vret_early) + abs(vddh_early))
 let settle_pct = 100 * abs(leakage_na - early_na) / leakage_na

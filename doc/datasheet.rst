@@ -800,7 +800,7 @@ spread leave less margin there, so this macro retains on 0.4 V with a range
 of 0.38 to 0.42 V. On 0.30 V the extracted cell still keeps 107.7 mV of
 retention QSNM at tt (stretch row, last whole sign-off run), and the
 schematic cell keeps 48.6 mV at sf_cold and 59.1 mV at fs_hot on 0.30 V
-(``make wells``, landed cell). Figure 12 gives the model's retention QSNM of
+(``make wells``, landed cell). Figure 13 gives the model's retention QSNM of
 the extracted cell against the rail from 0.25 to 0.45 V. At sf_cold it falls
 to 80.5 mV at 0.35 V and to 11.9 mV at 0.25 V, so 0.38 V leaves a margin of
 30 mV on the rail before the 80 mV row is lost at the weakest corner.
@@ -905,36 +905,69 @@ resistor strap (res_generic_m3, 1.3 by 2.0 um) at the right end of the
 column bus. VDDH, VSS and SLEEP reach the switch driver on metal4 straps up
 the right side and metal3 lines over the header. The bank's pins are on
 metal at its bottom edge, except VDDA on the header, VRET on the core's VRET
-bus, and VDDP and VSS on their left straps. The macro's own pin placement,
-power grid and abstract come with the control block and the top.
+bus, and VDDP and VSS on their left straps. The macro's own pins,
+straps and abstract are those of its top, below.
 
-Until the control block is drawn, the wires from it to the bank carry
-estimated capacitors in ``spice/ulvr16x16.spice``, at 0.2 fF per um, the
-figure that the extracted core gives its bitlines. The table below lists
-them.
+The macro's top (``layout/ulvr16x16.tcl``) places the bank with the two
+standard-cell blocks of the stock OpenROAD flow below its left end: the
+timing block (VDDP) under the predecoders, with its five outputs straight
+below the bank's pins, and the always-on block (VDDH) to its left. One
+channel of metal3 tracks 0.70 um apart carries the registered address and
+data, PARK, SLEEP and the access handshake between them. The column outputs
+drop on metal2 to the bottom edge. Room is left empty for the blocks of the
+low-voltage mode: right of column 15 for the VDDP header and the VDDM
+switches, and a band 12 um tall under the column slices for sixteen output
+level shifters at the column pitch. The whole macro is DRC clean in both
+decks and LVS matches it as one cell (4653 devices) against
+``spice/ulvr16x16.spice`` with the routed blocks' netlists
+(``signoff/ulvr16x16_macro.toml``). Magic writes its LEF abstract
+(``build/lef/ulvr16x16.lef``), with every pin on its own net's metal and the
+rest under obstructions.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 60
 
-   * - net
-     - length assumed (um)
-     - capacitance (fF)
-   * - PREB, PARK, WREN, SAE, WLEN, AR0 to AR3
-     - 40
-     - 8
-   * - SLEEP
-     - 150
-     - 30
-   * - DR0 to DR15
-     - 20 plus 7 a column
-     - 4 to 25
-   * - register clock inside the control block
-     - 150
-     - 30
-   * - control clock inside the control block
-     - 40
-     - 8
+   * - figure
+     - value
+   * - outline
+     - 222.22 x 152.50 um, origin of the bank's coordinates at (102.00, 100.50)
+   * - area
+     - 33889 um2
+   * - bank
+     - 145.8 x 78.0 um, 11374 um2
+   * - always-on block (ulvr_aon)
+     - 60 x 50 um die, 95 cells with taps
+   * - timing block (ulvr_timing)
+     - 42 x 42 um die, 27 cells with taps
+
+The pins lie on the macro's edges as listed below, with x measured from the
+macro's left edge. Signal pins are 0.28 um wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 52
+
+   * - pins
+     - layer
+     - edge
+     - position (um)
+   * - RDY, RSTN, RET, CLK, EN, WE, A3 to A0, D15 to D0
+     - metal2
+     - bottom
+     - from x = 2.70 in that order, 2.20 apart (D0 at 57.70)
+   * - Q0 to Q15
+     - metal2
+     - bottom
+     - under each column, x = 106.705 + 7c (even c) or 104.295 + 7c (odd c)
+   * - VDDH, VSS
+     - metal4
+     - bottom
+     - straps at x = 219.4 and 220.8
+   * - VDDA, VRET
+     - metal4
+     - top
+     - over the header and the core's VRET bus
 
 Figures
 =======
@@ -1026,13 +1059,20 @@ design).
    slices below, the predecoders below the row slices and the switch driver
    beside the header (``make pictures``).
 
+.. figure:: ulvr16x16_layout.png
+   :width: 100%
+
+   Figure 11. Whole macro: the bank at the top right, the always-on and
+   timing blocks at the bottom left, the channel bus between them and the
+   column outputs down to the bottom edge (``make pictures``).
+
 Leakage against temperature
 ---------------------------
 
 .. figure:: leakage_temperature.png
    :width: 100%
 
-   Figure 11. Retention leakage of the array and both switches from 0 to
+   Figure 12. Retention leakage of the array and both switches from 0 to
    70 C at the process and rails of each corner, from the model
    (``model_temperature`` bench, run by ``make plots``).
 
@@ -1042,7 +1082,7 @@ Retention QSNM against the rail
 .. figure:: qsnm_retention_rail.png
    :width: 100%
 
-   Figure 12. Retention QSNM of the extracted cell against the retention
+   Figure 13. Retention QSNM of the extracted cell against the retention
    rail at each corner, from the model's transfer curves (``model_qsnm``
    bench, run by ``make plots``). The grey band is the rail's range.
 
@@ -1338,37 +1378,47 @@ and 9.6).
 Physical flow
 =============
 
-The sequencer was taken through the stock OpenROAD flow on sky130hd by
-``python3 -m ulvr.flow`` (bench ``flow``): synthesis with the flow's slang
-front end, a 60 by 60 um die, clock tree, timing repair at the slow and fast
-corners together, and detailed routing. Timing is then read one corner at a
-time by OpenSTA on the final netlist with the flow's extracted parasitics,
-with a 5% derate on cell and net delays, early and late, and the clock at
-50 MHz. The kit has no Liberty view inside 0 to 70 C, so the slow corner uses
-ss at -40 C and 1.60 V and the fast corner ff at -40 C and 1.95 V, which gave
-less slack than the 100 C views. The results below come from the ``flow``
-bench in the last whole sign-off run.
+The standard cells form two blocks, each taken through the stock OpenROAD
+flow on sky130hd by ``make blocks`` from a structural netlist of kit cells in
+``rtl/``: ``ulvr_aon`` on VDDH with the sequencer, the address, data and
+access registers, the accept gates and the register clock gate, and
+``ulvr_timing`` on VDDP with the control clock gate, the clear pulse and the
+PREB, WLEN, WREN and SAE gates with their delay chains. The delay and
+clock-gate instances are kept through placement and repair, no clock tree
+is built, and the pins are placed where the top's straps meet them. The
+``flow`` bench times each routed block one corner at a time in OpenSTA on
+the final netlist with the flow's extracted parasitics, with a 5% derate on
+cell and net delays and the clock at 50 MHz. The kit has no Liberty view
+inside 0 to 70 C, so the slow corner uses ss at -40 C and 1.60 V and the
+fast corner ff at -40 C and 1.95 V. The table gives the ``flow`` bench of
+the last whole sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 30 30
 
    * - figure
-     - slow (ss, 1.60 V)
-     - fast (ff, 1.95 V)
-   * - setup slack (ns)
-     - 13.23
-     - 14.95
-   * - hold slack (ns)
-     - 0.639
-     - 0.155
+     - ulvr_aon
+     - ulvr_timing
+   * - worst slack, slow (ns)
+     - 0.316
+     - 0.396
+   * - worst slack, fast (ns)
+     - 0.148
+     - 0.173
    * - route violations
      - 0
      - 0
+   * - kept delay cells and clock gates
+     - 0 and 1
+     - 4 and 1
+   * - cells, taps included
+     - 95
+     - 27
 
-The routed block holds 45 cells (6 flip-flops, 11 gates, 4 clock buffers,
-8 hold buffers and 16 taps) in 1506 um2 of core, and the flow's own KLayout
-DRC of the final GDS finds no marker.
+``scripts/def_spice.py`` writes each routed DEF as SPICE with its taps and
+fillers. That netlist is the LVS reference of the top, and every macro bench
+simulates the whole macro extracted from its layout.
 
 Status
 ======

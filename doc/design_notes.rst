@@ -1094,7 +1094,8 @@ No tree is built. Every clock net is skipped, so each clock is driven as the
 netlist has it. In the always-on block a tree on CLK had put two levels of
 clkbuf_16 (0.46 ns at ss) ahead of the register clock gate, and hold repair
 then added 47 delay cells to the inputs, which change 0.15 ns after the
-edge. Without the tree it adds 27.
+edge. Without the tree it added 27 dlygate4sd3_1, and 49 clkdlybuf4s50_1
+once that cell was barred (note 12.5).
 
 The timing block's outputs are self-timed from the control clock and carry
 loads but no port delays, so its slack comes from the enable of its clock
@@ -1109,14 +1110,14 @@ figure                          ulvr_aon      ulvr_timing
 ==============================  ============  ============
 die (um)                        60 x 50       42 x 42
 core area (um2)                 1891.8        949.7
-cells, taps included            95            27
-hold and repair buffers         28            0
+cells, taps included            117           27
+hold and repair buffers         50            0
 kept delay cells                0             4
 kept clock gates                1             1
 route violations                0             0
-slack, slow (ns)                0.291         0.379
-slack, fast (ns)                0.111         0.167
-flow CPU time (s)               117           70
+slack, slow (ns)                0.396         0.396
+slack, fast (ns)                0.145         0.173
+flow CPU time (s)               125           74
 ==============================  ============  ============
 
 12.3 Pins, SPICE and the operating point
@@ -1177,6 +1178,23 @@ SPICE. The split at SAE is back above 1.1 V. Read access stays within its
 sooner than on the macro, remain the pessimistic case for read_split. A
 clock gate of its own for the access registers and one delay cell fewer in
 the SAE chain would recover most of it.
+
+12.5 Hold buffers that leaked 1.9 uA at ss_cold
+-----------------------------------------------
+
+The first whole-macro leakage run read 1897 nA at ss_cold, 0 C, against
+0.7 to 17 nA at the other corners, and VDDH carried all of it
+(``signoff sim`` of ``macro_leakage`` at each corner, and the ``leakage``
+bench at ss_cold, 1897 nA). A dlygate4sd3_1 alone in the same header drew
+70 nA at ss_cold whatever its input, against about 7 pA for dlygate4sd1_1,
+dlygate4sd2_1, clkdlybuf4s25_1, clkdlybuf4s50_1 and buf_1 (scratch
+operating points). Its 0.42/0.5 um hvt pFETs fall in a bin of the kit's ss
+model that ngspice's model check rejects (negative Dsub and Pclm), and
+signoff runs with that check off. The 27 hold buffers of the always-on block
+were all of that cell, 27 times 70 nA. The flow now bars dlygate4sd3_1
+(``DONT_USE_CELLS`` in ``flow/common/config.mk``), and hold repair takes 49
+clkdlybuf4s50_1 in their place, with 0.396 and 0.145 ns of slack at the slow
+and fast corners. The top needed no change to stay DRC clean and matched.
 
 13 Top layout
 =============

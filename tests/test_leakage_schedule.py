@@ -122,7 +122,7 @@ def test_committed_bank_preset_matches_its_generator():
 
 def test_committed_macro_preset_matches_its_generator():
     committed = Path(__file__).parent.parent / "benches" / "macro_leakage_ic.inc"
-    text = stimulus.retention_preset_text("macro", stimulus.CELL_NODE, 30e-9)
+    text = stimulus.retention_preset_text("macro", stimulus.CELL_NODE, 150e-9)
     assert committed.read_text() == text
     assert "spreset0 xdut.xbank_xcore_xarray_xr0c0_q preset_0 preset_hold 0 preset_switch" in text
-    assert "vpreset_hold preset_hold 0 pwl(0 1 30.0000n 1 30.1000n 0)" in text
+    assert "vpreset_hold preset_hold 0 pwl(0 1 150.0000n 1 150.1000n 0)" in text

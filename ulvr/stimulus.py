@@ -19,7 +19,7 @@ RESET_EDGES = 1
 IDLE_EDGES = 3
 PRESET_RELEASE = 1e-9   # preset switches open here, well before the first edge
 PRESET_EDGE = 0.1e-9
-MACRO_PRESET_RELEASE = 30e-9   # the drawn macro's sequencer reaches RETAIN at 13 ns
+MACRO_PRESET_RELEASE = 150e-9  # the drawn macro's sequencer reaches RETAIN at 130 ns
 # Storage nodes on the flat extracted bank and core (x1/n becomes x1_n), in
 # the macro benches and in the core bench
 CELL_NODE = "xdut.xbank_xcore_xarray_xr{row}c{bit}_{node}"

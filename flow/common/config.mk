@@ -51,6 +51,12 @@ export DONT_BUFFER_PORTS     = 1
 # ----------------------------------------------------------------------------
 # Timing repair
 # ----------------------------------------------------------------------------
+# The kit's model of the 0.42/0.5 um hvt pFET in dlygate4sd3_1 has an
+# invalid bin at ss, and each hold buffer of that kind drew 70 nA at ss_cold
+# 0 C, 1.9 uA in all, so hold repair takes other delay cells.
+
+export DONT_USE_CELLS    += sky130_fd_sc_hd__dlygate4sd3_1
+
 # Repair after the clock stage runs from the hook, once the port delays have
 # been set again against the propagated clocks.
 
