@@ -1428,12 +1428,17 @@ items stay open in ``signoff/pending``. The Schmitt-trigger mode is out of
 reach with the specification's fixed feedback gate, shown by analysis and
 three recorded attempts (section on feedback mode). The pull-ups are
 pfet_01v8 and not the specification's pfet_01v8_lvt, with the reason and runs
-in the section on the pull-up device.
+in the section on the pull-up device. The list also holds the CI wall time,
+the retention figure still to be drawn from the whole extracted macro, and
+the review findings that wait for the low-voltage mode (R24 to R28).
 
-Every macro row is met on the extracted bank, and the drawn blocks meet their
-own rows at every corner. The input registers, timing control and sequencer
-are not drawn yet, so the macro has no layout of its own and no abstract that
-a SoC could place, and the wires from those blocks to the bank are the
-estimates of the section on physical design. The sense timing has not been
-placed again against drawn wires, and the wordline stays up about 0.9 ns
-longer than the read needs at ss_cold.
+Every macro row is met on the whole extracted macro, the bank with both
+routed standard-cell blocks and the top's straps, and the drawn blocks meet
+their own rows at every corner. The macro is DRC clean, LVS matched and has a
+LEF abstract that a SoC can place. On the drawn wires the read takes 4.18 ns
+at ss_cold, 0 C, against 2.95 ns on the bank with estimated wires, and SAE
+fires with more than 1.1 V of bitline split, because the access register's
+clock and the SAE delay cells are slower when drawn (design note 12.4). The
+low-voltage mode and the blocks that it needs (VDDP header, VDDM switches
+and output level shifters) are not built yet, and room is left for them in
+the top.

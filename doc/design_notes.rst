@@ -1196,6 +1196,35 @@ were all of that cell, 27 times 70 nA. The flow now bars dlygate4sd3_1
 clkdlybuf4s50_1 in their place, with 0.396 and 0.145 ns of slack at the slow
 and fast corners. The top needed no change to stay DRC clean and matched.
 
+12.6 The leakage figure is read at the end of the hold
+-------------------------------------------------------
+
+With the whole macro extracted, the leakage bench at ss_cold reported
+39.2 nA, although the currents at the end of its 400 us hold were 3 pA on
+VRET and 0.21 nA on VDDH. ``ulvr/leakage.py`` took the first two successive
+1 us windows that agreed within 2%, and at ss_cold the first two windows of
+the hold sat on a plateau of 38 nA on the way down. The figure is now the
+last window of the hold, and it is judged settled from the first window
+after which every window stays within 2% of it (``settled_us``). A hold
+whose last two windows differ by 2% or more still fails. The post run again
+on the CI run's waveforms (commit 0ed9453) gives:
+
+==========  ===================  ===================  ============
+corner      macro before (nA)    macro after (nA)     settled (us)
+==========  ===================  ===================  ============
+tt          1.166                1.001                7
+ss_cold     39.197               0.216                395
+ff_hot      18.667               18.302               2
+sf_cold     0.375                0.346                391
+fs_hot      12.035               11.717               2
+==========  ===================  ===================  ============
+
+At ss_cold and sf_cold the currents are a few picoamperes on VRET, where
+the windows differ by noise of the integration until the very end, so the
+settled time says little there. Every figure moves down by 2 to 14% at the
+other corners, because VDDH is still falling slowly when the old window
+closed.
+
 13 Top layout
 =============
 

@@ -284,19 +284,32 @@ def test_leakage_settles_on_the_known_level():
              "vret": decaying(time, 95e-9, 200e-9, 0.5e-6)}
     averages, settled = leakage.steady_state(time, rails, 0.0)
     assert settled is not None
-    assert averages[settled]["sum"] == pytest.approx(135e-9, rel=0.02)
-    assert averages[0]["sum"] > averages[settled]["sum"]
+    assert averages[-1]["sum"] == pytest.approx(135e-9, rel=0.02)
+    assert averages[0]["sum"] > averages[-1]["sum"]
 
     swapped = {"vdda": rails["vret"], "vret": rails["vdda"]}
-    assert leakage.steady_state(time, swapped, 0.0)[0][settled]["sum"] \
-        == pytest.approx(averages[settled]["sum"])
+    assert leakage.steady_state(time, swapped, 0.0)[0][-1]["sum"] \
+        == pytest.approx(averages[-1]["sum"])
+
+
+def test_an_early_plateau_is_not_the_steady_state():
+    # 38 nA held for 3 us, then a decay to 0.2 nA: the first two windows
+    # agree, but the figure is the level at the end of the hold.
+    time = np.linspace(0, 60e-6, 60001)
+    late = np.where(time < 3e-6, 0.0, time - 3e-6)
+    rails = {"vret": -(0.2e-9 + 37.8e-9 * np.exp(-late / 4e-6)), "vdda": np.zeros_like(time)}
+    averages, settled = leakage.steady_state(time, rails, 0.0)
+    assert abs(averages[1]["sum"] - averages[0]["sum"]) / averages[0]["sum"] < 0.02
+    assert averages[-1]["sum"] == pytest.approx(0.2e-9, rel=0.02)
+    assert settled > 3
 
 
 def test_magnitudes_add_whatever_the_sign():
     time = np.linspace(0, 3e-6, 3001)
     rails = {"vdda": np.full_like(time, -40e-9), "vret": np.full_like(time, 30e-9)}
     averages, settled = leakage.steady_state(time, rails, 0.0)
-    assert averages[settled]["sum"] == pytest.approx(70e-9)
+    assert settled == 0
+    assert averages[-1]["sum"] == pytest.approx(70e-9)
 
 
 def test_unsettled_leakage_is_reported():

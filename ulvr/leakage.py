@@ -24,7 +24,10 @@ def steady_state(time, rails, start):
 
     rails maps a rail name to its current waveform. Returns (averages, settled
     index), where averages holds one dict a window with each rail's mean and
-    their sum of magnitudes; settled is None when no two successive sums agree.
+    their sum of magnitudes. The figure is the last window, at the end of the
+    hold, and settled is the first window from which every later sum stays
+    within 2% of it; settled is None when even the last two windows differ.
+    A plateau early in the hold therefore cannot pass for the steady state.
     """
     averages = []
     begin = start
@@ -37,11 +40,15 @@ def steady_state(time, rails, start):
     if len(averages) < 2:
         raise WaveError("the hold is shorter than two averaging windows")
 
-    for index in range(1, len(averages)):
-        previous, current = averages[index - 1]["sum"], averages[index]["sum"]
-        if previous > 0 and abs(current - previous) / previous < SETTLED:
-            return averages, index
-    return averages, None
+    last = averages[-1]["sum"]
+    if last <= 0:
+        return averages, None
+    settled = len(averages) - 1
+    while settled > 0 and abs(averages[settled - 1]["sum"] - last) / last < SETTLED:
+        settled -= 1
+    if settled == len(averages) - 1:
+        return averages, None
+    return averages, settled
 
 
 def read_errors(waves, plan, vdd):
@@ -77,12 +84,14 @@ def main(argv):
     for number, means in enumerate(shown, start=1):
         print(f"window{number}_na = {means['sum'] * 1e9:.3f}")
     if settled is None:
-        print("leakage: no two successive 1 us averages agree within 2%", file=sys.stderr)
+        print("leakage: the last two 1 us averages differ by 2% or more", file=sys.stderr)
         return 1
+    print(f"settled_us = {settled * WINDOW * 1e6:.0f}")
 
-    final = averages[settled]
+    last = len(averages) - 1
+    final = averages[last]
     periphery = window_average(time, vector(waves, "i(vddh)"),
-                               hold + settled * WINDOW, hold + (settled + 1) * WINDOW)
+                               hold + last * WINDOW, hold + (last + 1) * WINDOW)
     end = time[-1]
     bitlines = [name for name in waves if name.startswith("v(xdut.xbank_bl")]
     if len(bitlines) != 2 * stimulus.BITS:

@@ -14,8 +14,11 @@ into and out of retention. The datasheet is `doc/datasheet.rst`.
 
 The core (array, header and retention switch), the row and column periphery
 and the switch driver are drawn in Magic and joined into one bank,
-145.8 by 78.0 um. The input registers, the timing control and the sequencer
-are standard cells that are not drawn yet.
+145.8 by 78.0 um. The sequencer, the input registers and the timing control
+are two standard-cell blocks routed by the stock OpenROAD flow: an always-on
+block on VDDH and a timing block on the periphery rail VDDP. The top joins
+them to the bank in a macro of 222.22 by 152.50 um (33889 um2) with a LEF
+abstract (`doc/ulvr16x16_layout.png`).
 
 ```
             VDDA          VRET
@@ -161,7 +164,7 @@ Two commands do all the set-up and work on a machine of the project's kind
 signoff on the path):
 
 ```
-make          # netlists, synthesises and draws everything, then runs the retention bench at tt
+make          # netlists, routes the standard-cell blocks, draws everything, then runs the retention bench at tt
 make test     # the pytest tests, then signoff run on every configuration in signoff/
 ```
 
@@ -169,7 +172,9 @@ Both install the Python packages of `requirements.txt` first. `.ci/run`
 installs the system packages that it needs and calls `make test`.
 `make sim BENCH=qsnm_ret CORNER=fs_hot` runs one bench at one corner, and
 `make pictures` redraws the layout pictures in doc/ (cell, core, row slice,
-predecoder, column slice, switch driver and bank). These records run outside
+predecoder, column slice, switch driver, bank and the whole macro).
+`make blocks` takes the always-on and timing blocks through the stock
+OpenROAD flow into `build/blocks` and writes their routed netlists as SPICE. These records run outside
 CI, and their last results are in the design notes:
 
 | target | what it runs |
@@ -180,8 +185,8 @@ CI, and their last results are in the design notes:
 | `make pullup` | the cell with pfet_01v8_lvt pull-ups at ff_hot and fs_hot (note 1.1) |
 | `make crossings` | the short block benches at the crossings of the ranges (section 7) |
 | `make wells` | the cell with its pFET wells on VDDH against the landed cell, five corners (datasheet, wells) |
-| `make plots` | the datasheet plots: retention waveform at tt, butterfly curves, model leakage from 0 to 70 C and model retention QSNM from 0.25 to 0.45 V |
-| `make flow` | the always-on and timing blocks through the stock OpenROAD flow, as the `flow` bench runs them |
+| `make plots` | the datasheet plots: retention waveform at tt on the whole extracted macro at a 0.1 ns step, butterfly curves, model leakage from 0 to 70 C and model retention QSNM from 0.25 to 0.45 V |
+| `make flow` | the `flow` bench's judgement of the routed blocks: route violations, kept cells and slack at both corners |
 
 ## 3 Sign-off
 
