@@ -30,10 +30,9 @@ Every figure in this datasheet names the run that made it and whether it comes
 from the schematic, from an extracted layout or from the model. The bank is
 drawn and extracted with capacitance only: the array, header and retention
 switch, the row decoder and wordline drivers, the column periphery and the
-switch driver. The input registers, timing control and sequencer are kit
-standard cells that are not drawn yet, so every macro figure comes from the
-extracted bank with those cells as transistors and estimated wires from them
-to the bank.
+switch driver. The input registers, timing control and sequencer are two
+blocks of kit standard cells routed by OpenROAD, and every macro figure comes
+from the whole macro extracted from its layout.
 
 Features
 ========
@@ -42,18 +41,19 @@ Features
   50 MHz.
 - Data held on a 0.38 to 0.42 V retention rail with the main array supply
   switched off.
-- Whole macro leakage in retention of 16.7 nA at ff, 1.98 V, 70 C, against a
+- Whole macro leakage in retention of 18.3 nA at ff, 1.98 V, 70 C, against a
   limit of 200 nA.
-- Read access of 2.96 ns or less from the clock edge at every corner.
-- First read 62.8 ns or less after the wake request.
+- Read access of 4.18 ns or less from the clock edge at every corner.
+- First read 64.1 ns or less after the wake request.
 - Retention QSNM of 97.8 mV or more on 0.38 V at every corner (extracted
   cell).
 - No ideal switches. Both power switches are kit devices, sequenced so that
   they never conduct together.
-- Active power of 0.298 mW at 1.8 V, 50 MHz with reads and writes
+- Active power of 0.423 mW at 1.8 V, 50 MHz with reads and writes
   alternating.
-- Bank of 145.8 by 78.0 um, drawn at the array's pitch, DRC clean and LVS
-  matched as one cell.
+- Macro of 222.22 by 152.50 um (33889 um2), DRC clean, LVS matched as one
+  cell, with a LEF abstract. The bank of 145.8 by 78.0 um is drawn at the
+  array's pitch.
 
 Pins
 ====
@@ -176,8 +176,8 @@ From the wake request the macro passes through WAKE and one ACTIVE cycle, and
 the read presented at the following edge has its data about 2 to 3 ns later.
 VVDD has one cycle to rise before the park is released and two before the
 first wordline. The timing figures are listed below (``retention`` and
-``switch_driver`` benches in the last whole sign-off run, extracted bank,
-standard-cell control as transistors).
+``switch_driver`` benches in the last whole sign-off run, whole extracted
+macro).
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ standard-cell control as transistors).
      - edges
    * - wake request to first correct word at Q
      -
-     - 62.8
+     - 64.1
      - ns
    * - limit on the figure above (specification)
      -
@@ -209,7 +209,7 @@ standard-cell control as transistors).
      - ns
    * - VVDD minus VRET before wake
      -
-     - 0.072
+     - 0.066
      - mV
 
 The edges of the retention bench at tt show the sequence in figure 1. After
@@ -287,8 +287,8 @@ Results at every corner
 The table below gives each row of the specification and of the project at
 every corner, from the last whole sign-off run (``.ci/run``, which runs
 ``signoff run`` on every configuration). The QSNM rows run on the extracted
-cell. The other rows run the macro with the extracted bank and the
-standard-cell control as transistors.
+cell. The other rows run the whole macro extracted from its layout, with the
+leakage figures read at the end of the hold (design note 12.6).
 
 .. list-table::
    :header-rows: 1
@@ -310,25 +310,25 @@ standard-cell control as transistors.
      - 0
    * - first read after wake (ns)
      - 100 max
-     - 61.5
-     - 62.8
-     - 61.0
      - 62.2
-     - 62.0
+     - 64.1
+     - 61.5
+     - 63.3
+     - 62.8
    * - read access at 0 C (ns)
      - 5 max
-     - 1.92
-     - 2.96
-     - 1.37
-     - 2.48
-     - 2.29
+     - 2.60
+     - 4.18
+     - 1.89
+     - 3.52
+     - 3.14
    * - read access at 70 C (ns)
      - 5 max
-     - 1.88
-     - 2.82
-     - 1.46
-     - 2.35
-     - 2.30
+     - 2.58
+     - 3.97
+     - 1.95
+     - 3.25
+     - 3.12
    * - read QSNM at 1.62 V, extracted cell (mV)
      - 120 min
      - 263.1
@@ -346,24 +346,24 @@ standard-cell control as transistors.
    * - array and both switches in retention (nA)
      - 200 max
      - 0.061
-     - 0.038
+     - 0.003
      - 3.04
-     - 0.006
+     - 0.021
      - 6.53
    * - VDDH current in retention (nA)
      -
-     - 0.98
+     - 0.94
      - 0.21
-     - 13.7
-     - 0.29
-     - 4.99
+     - 15.3
+     - 0.33
+     - 5.19
    * - whole macro in retention, three rails (nA)
      - 200 max
-     - 1.04
-     - 0.24
-     - 16.7
-     - 0.30
-     - 11.5
+     - 1.00
+     - 0.22
+     - 18.3
+     - 0.35
+     - 11.7
    * - core alone in retention, ``signoff/ulvr_core.toml`` (nA)
      - 200 max
      - 0.060
@@ -374,10 +374,10 @@ standard-cell control as transistors.
    * - VVDD minus VRET before wake (mV)
      - 10 max
      - 0.034
-     - 0.072
+     - 0.066
+     - 0.001
+     - 0.051
      - 0.002
-     - 0.052
-     - 0.000
    * - largest parked bitline (mV)
      - 10 max
      - 0.000
@@ -394,8 +394,8 @@ standard-cell control as transistors.
      - -0.70
    * - VRET charge at wake, whole macro (pC)
      -
-     - 1.20
-     - 0.95
+     - 1.21
+     - 0.96
      - 1.46
      - 0.92
      - 1.17
@@ -418,7 +418,7 @@ the same run.
      - 107.7 mV
    * - active power at 1.8 V, 50 MHz
      - 0.8 mW max
-     - 0.298 mW
+     - 0.423 mW
 
 Retention leakage by block
 --------------------------
@@ -448,10 +448,10 @@ difference between the two VDDH figures.
      - VDDH
      - 60
      - 8.70
-   * - standard cells (registers, timing control, sequencer)
+   * - standard cells (always-on and timing blocks)
      - VDDH
      - 60
-     - 4.9
+     - 6.6
    * - reserve
      -
      - 40
@@ -459,7 +459,7 @@ difference between the two VDDH figures.
    * - whole macro
      - all three
      - 200
-     - 16.7
+     - 18.3
 
 The bank alone draws 11.7 nA at ff_hot and 9.12 nA at fs_hot, against the
 100 nA that the budget gives the array, the switches and the custom
@@ -470,7 +470,10 @@ switches further at ff_hot. The 256 cells draw 3.04 nA, the header passes
 0.031 nA from VDDA and the retention switch's own junctions take 0.0005 nA
 (``model`` bench, extracted cell, schematic header and switch). At fs_hot
 the array carries more than at ff_hot (6.53 nA) because the pull-ups are fast
-there, while VDDH carries 4.99 nA.
+there, while VDDH carries 5.19 nA. The whole drawn macro's own row
+(``drawn_macro_retention_leakage``, ``signoff/ulvr16x16_macro.toml``), from
+preset cells after entry at 50 MHz, reads 18.1 nA at ff_hot and 11.6 nA at
+fs_hot.
 
 With CLK left running at 50 MHz through retention, the clock-gate cells keep
 the register and timing clocks still and the macro draws 3870 nA at ff_hot,
@@ -521,15 +524,16 @@ Access and wake timing
 ----------------------
 
 Read access runs from the rising edge of CLK to Q, loaded by a kit inverter
-(inv_4) on each output. The slowest figures are 2.96 ns at ss_cold, 0 C,
-and 2.82 ns at 70 C (``access``, extracted bank). The bench steps at no more
+(inv_4) on each output. The slowest figures are 4.18 ns at ss_cold, 0 C,
+and 3.97 ns at 70 C (``access``, whole extracted macro). The bench steps at no more
 than 0.1 ns, which put its figure at tt 8% above a run at 0.02 ns (design
 note 11.13). WLEN follows CLK and the access register through two gates, and
 the sense enable follows WLEN through a delay chain. SAE clears the access
-register, which closes the wordline about 1.6 ns after SAE. At ss_cold, 0 C
-the precharge turns off 1.20 ns after CLK, WLEN rises at 1.02 ns, the
-selected wordline at 1.80 ns, SAE at 2.24 ns and Q at 2.95 ns (a scratch run
-of the access schedule that saved those nodes, design note 11.12). The least
+register, which closes the wordline. At ss_cold, 0 C the access register
+rises 1.42 ns after CLK, WLEN at 1.81 ns, the precharge turns off at 2.00 ns,
+the selected wordline rises at 2.52 ns, SAE at 3.40 ns and Q at 4.18 ns,
+with 1.15 V of bitline split at SAE (a scratch run of the access schedule on
+the whole extracted macro that saved those nodes, design note 12.4). The least
 bitline split at the sense enable is 584 mV at tt over 30 mismatch samples
 (``sense``, drawn slices extracted), against the 120 mV that the sense
 amplifier needs. The wake figures are in the timing table of the sequence
@@ -539,10 +543,11 @@ Active power
 ------------
 
 With reads and writes alternating at 50 MHz, 1.8 V, the macro draws
-0.298 mW at tt, or 5.96 pJ a cycle (``active``, extracted bank, last whole
-sign-off run). It drew 0.217 mW before the bank was drawn, when the
-periphery's lines carried no wire capacitance, and 0.286 mW before the read
-timing was placed again (design note 11.12). The limit is 0.8 mW.
+0.423 mW at tt, or 8.46 pJ a cycle (``active``, whole extracted macro, last
+whole sign-off run). It drew 0.298 mW on the extracted bank with the
+standard cells as schematics and estimated wires, 0.217 mW before the bank
+was drawn, and 0.286 mW before the read timing was placed again (design
+note 11.12). The limit is 0.8 mW.
 
 Mismatch
 --------
@@ -1218,18 +1223,19 @@ last whole sign-off run.
      - 0.36
      - 0.29
    * - read access, model (ns)
-     - 1.48
-     - 2.34
-     - 1.14
-     - 1.96
-     - 1.83
+     - 1.44
+     - 2.26
+     - 1.11
+     - 1.91
+     - 1.78
 
 The sense enable comes later than the 120 mV split at every corner, so the
 modelled access is set by the delay chain and equals the slice's own clock
 to output. The model's read slice runs the extracted predecoder with the
-schematic row and column leaf cells and no wire estimates, so it reads 0.62 ns
-less than the macro's ``access`` bench on the extracted bank at ss_cold, 0 C
-(2.34 against 2.96 ns, table of results). Leakage from 0 to 70 C (figure 11) is a record too long for CI and
+schematic row and column leaf cells, the routed blocks' netlists as kit
+schematics and no wires, so it reads 1.92 ns less than the macro's
+``access`` bench on the whole extracted macro at ss_cold, 0 C (2.26 against
+4.18 ns, table of results). Leakage from 0 to 70 C (figure 11) is a record too long for CI and
 comes from the model alone: its block runs repeat at each temperature with the
 process and rails of the corner (``model_temperature``). At ff_hot the model
 gives 0.019 nA at 0 C and 3.04 nA at 70 C.

@@ -38,30 +38,31 @@ abstract (`doc/ulvr16x16_layout.png`).
 ## 1 Results
 
 The tables below give the figures of the last whole sign-off run (`.ci/run`
-in a fresh clone of the commit that places the read timing again and holds
-the benches' checkerboard through preset switches, on eight cores, which calls
-`make test` and so `signoff run` on each configuration in signoff/). The
-cell, the core, the slices, the switch driver and the whole bank are drawn in
-Magic and judged on their extracted netlists (capacitance only). The macro
-benches run the extracted bank with the input registers, timing control and
-sequencer as the kit's standard-cell transistors, whose output wires carry
-estimated loads (`spice/ulvr16x16.spice`). signoff labels those macro rows
-'schematic' because the standard cells are not drawn.
+in a fresh clone of commit 0ed9453 beside the shared folder, empty HOME, on
+eight cores), which calls `make test` and so `signoff run` on each
+configuration in signoff/. The leakage figures come from the leakage bench's
+post run again on that run's waveforms with the settling rule of design note
+12.6, which the next commit carries. Every block is drawn in Magic or routed
+by OpenROAD and judged on its extracted netlist (capacitance only), and every
+macro row runs on the whole macro extracted from its layout: the bank, the
+always-on and timing blocks and the top's straps. signoff still labels the
+macro rows 'schematic', because the next stage on each output (a kit
+inv_4 in the bench) is not drawn.
 
 The first table gives each row at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | checkerboard_retention, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| first_read_after_wake (ns) | 100 max | 61.5 | 62.8 | 61.0 | 62.2 | 62.0 |
-| read_access at 0 C (ns) | 5 max | 1.92 | 2.96 | 1.37 | 2.48 | 2.29 |
-| read_access at 70 C (ns) | 5 max | 1.88 | 2.82 | 1.46 | 2.35 | 2.30 |
+| first_read_after_wake (ns) | 100 max | 62.2 | 64.1 | 61.5 | 63.3 | 62.8 |
+| read_access at 0 C (ns) | 5 max | 2.60 | 4.18 | 1.89 | 3.52 | 3.14 |
+| read_access at 70 C (ns) | 5 max | 2.58 | 3.97 | 1.95 | 3.25 | 3.12 |
 | read_qsnm at 1.62 V (mV), extracted cell | 120 min | 263.1 | 289.7 | 230.8 | 210.7 | 303.6 |
 | retention_qsnm on 0.38 V (mV), extracted cell | 80 min | 146.7 | 145.6 | 133.0 | 97.8 | 98.2 |
-| retention_leakage, array and both switches (nA) | 200 max | 0.061 | 0.038 | 3.04 | 0.006 | 6.53 |
-| VDDH current in retention (nA) | | 0.98 | 0.21 | 13.7 | 0.29 | 4.99 |
-| macro_retention_leakage, all three rails (nA) | 200 max | 1.04 | 0.24 | 16.7 | 0.30 | 11.5 |
-| VVDD minus VRET before wake (mV) | 10 max | 0.035 | 0.071 | 0.002 | 0.051 | 0.000 |
+| retention_leakage, array and both switches (nA) | 200 max | 0.061 | 0.003 | 3.04 | 0.021 | 6.53 |
+| VDDH current in retention (nA) | | 0.94 | 0.21 | 15.3 | 0.33 | 5.19 |
+| macro_retention_leakage, all three rails (nA) | 200 max | 1.00 | 0.22 | 18.3 | 0.35 | 11.7 |
+| VVDD minus VRET before wake (mV) | 10 max | 0.034 | 0.066 | 0.001 | 0.051 | 0.002 |
 | largest parked bitline (mV) | 10 max | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | VRET charge at wake, whole macro (pC) | | 1.21 | 0.96 | 1.46 | 0.92 | 1.17 |
 | core_retention_leakage, core alone (nA) | 200 max | 0.060 | 0.0011 | 3.04 | 0.012 | 6.53 |
@@ -69,19 +70,17 @@ The first table gives each row at every corner.
 At the cold corners the array and switches draw a few picoamperes, at the
 resolution of a transient through the bench's supply feed (design note 8.2).
 The VRET charge at wake is the channel charge of the 512 feedback devices,
-whose gates sit on VRET (design note 2.3). Against the run before the bank
-was drawn (extracted core, schematic periphery), read access at ss_cold, 0 C
-rose from 3.19 to 3.99 ns (design note 11.9). The read timing was then placed
-again (design note 11.12). WLEN no longer waits for the precharge, the sense
-enable follows it through a shorter chain, and SAE closes the wordline. Read
-access at ss_cold, 0 C fell from 3.99 to 2.96 ns, the least split at SAE over
-the tt mismatch samples from 962 to 584 mV, and the first read after wake at
-ss_cold from 63.7 to 62.8 ns. Active power at tt rose from 0.286 to
-0.298 mW, and the cause was not traced. The leakage of the array and switches
-at sf_cold fell from 0.044 to 0.006 nA in the same run. It is a current that
-still rises slowly at the end of the 400 us hold at that corner (design notes
-5.2 and 11.13). The access bench steps at no more than 0.1 ns, which put its
-figure at tt, 0 C 8% above a run at 0.02 ns (1.92 against 1.77 ns).
+whose gates sit on VRET (design note 2.3). Against the last run on the
+extracted bank with the hand netlist of the control and estimated wires,
+read access at ss_cold, 0 C rose from 2.96 to 4.18 ns and active power at tt
+from 0.298 to 0.423 mW, which adds the drawn blocks and wires and was not
+split by block. The access register now leaves on the register clock
+of the always-on block, and the drawn delay cells place SAE later, so the
+bitlines split by more than 1.1 V before SAE (design note 12.4). The first
+read after wake at ss_cold rose from 62.8 to 64.1 ns, and the leakage of the
+whole macro at ff_hot from 16.7 to 18.3 nA, most of it the always-on block's
+flip-flops on VDDH. The kit's ss model of the hold buffer dlygate4sd3_1 drew
+1.9 uA at ss_cold before the flow barred that cell (design note 12.5).
 
 The second table gives the rows that are judged at the typical corner only.
 
@@ -92,12 +91,13 @@ The second table gives the rows that are judged at the typical corner only.
 | retention_qsnm_mismatch, 50 samples on 0.38 V, extracted cell | 40 mV min | 126.1 mV least |
 | retention_qsnm_300mv (stretch), extracted cell | 40 mV min | 107.7 mV |
 | least bitline split at SAE over the 30 samples (mV) | 120 min | 584 |
-| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.298 mW |
+| active_power at 1.8 V, 50 MHz | 0.8 mW max | 0.423 mW |
 | sequencer_bench_failures, Icarus | 0 | 0 of 713 checks |
 | sequencer_reset_unknowns, Icarus | 0 | 0 |
-| sequencer_route_violations, OpenROAD on sky130hd | 0 | 0 |
-| sequencer_slack_slow, ss -40 C 1.60 V, 5% derate (ns) | 0 min | 0.639 (hold) |
-| sequencer_slack_fast, ff -40 C 1.95 V, 5% derate (ns) | 0 min | 0.155 (hold) |
+| sequencer_route_violations, both blocks, OpenROAD on sky130hd | 0 | 0 |
+| kept delay cells and clock gates (timing, always-on) | 4, 1 and 1 | 4, 1 and 1 |
+| sequencer_slack_slow, worse block, ss -40 C 1.60 V, 5% derate (ns) | 0 min | 0.396 (hold) |
+| sequencer_slack_fast, worse block, ff -40 C 1.95 V, 5% derate (ns) | 0 min | 0.145 (hold) |
 
 The project's own rows repeat both mismatch runs at the worst corners with
 the same seeds. The column bench runs the drawn row and column slices and
@@ -125,6 +125,7 @@ at every corner. The table gives their size, their row and its figures.
 | | | | switch_off_before_header (ns) | 0 min | 1.08 | 1.93 | 0.74 | 1.58 | 1.59 |
 | | | | switch_header_gate_at_reton (mV) | 200 max | -4.8 | -6.0 | -3.7 | -5.9 | -3.7 |
 | | | | switch_wake_vret_charge (fC) | 100 max | -0.88 | -0.64 | -1.14 | -0.75 | -0.70 |
+| macro (`ulvr16x16_macro`) | 222.22 x 152.50 | 33889 | drawn_macro_retention_leakage, three rails (nA) | 200 max | 1.35 | 0.54 | 18.1 | 0.73 | 11.6 |
 | bank (`ulvr_bank`) | 145.8 x 78.0 | 11374 | bank_retention_leakage, three rails (nA) | 100 max | 0.55 | 0.098 | 11.7 | 0.15 | 9.12 |
 | core (`ulvr_core`) | 119.65 x 49.76 | 5954 | core_retention_leakage (nA) | 200 max | 0.060 | 0.0011 | 3.04 | 0.012 | 6.53 |
 | cell (`ulvr_cell`) | 7.00 x 2.535 | 26.1 | retention_qsnm (mV) | 80 min | 146.7 | 145.6 | 133.0 | 97.8 | 98.2 |
@@ -200,18 +201,19 @@ with DRC in both decks, LVS, extraction and one short row at every corner:
 `ulvr_column_slice`, `ulvr_switch_driver` (with the header and retention
 switch as cells) and `ulvr_bank`. `signoff/ulvr16x16_macro.toml` judges the
 macro's top layout, the bank with both routed standard-cell blocks, for DRC,
-LVS and its LEF abstract (design note 13). The model, the sequencer's Icarus bench and
+LVS and its LEF abstract (design note 13), with one short row on the whole
+extracted macro at every corner, its retention leakage from preset cells
+(`macro_leakage`). The model, the sequencer's Icarus bench and
 the OpenROAD flow of the standard-cell blocks are command benches of `signoff/ulvr16x16.toml` (`model`,
 `logic`, `flow`), the last two with no corners. Only a run whose last line
 reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending` with its reason. The last CI run, from
-before the macro's configuration, ended `SIGNOFF PASS` on all eight, and `make test` closes its log
+failed is listed in `signoff/pending` with its reason. The last CI run
+(0ed9453) ended `SIGNOFF PASS` on all nine, and `make test` closes its log
 with the list in `signoff/pending`.
 
 Seven planted faults are `[[fault]]` entries, each a patch in `tests/faults/`
-that signoff applies to a copy of the project. The last CI run caught each of
-the first six, as the table shows; the top's fault was checked by hand on a
-copy.
+that signoff applies to a copy of the project. The last CI run caught every
+one, as the table shows.
 
 | patch | configuration | slip | caught by |
 |---|---|---|---|
@@ -225,76 +227,60 @@ copy.
 
 ## 4 Open items
 
-Three items stand in `signoff/pending`. The Schmitt-trigger mode of the cell is
-out of reach with the specification's fixed feedback gate, shown by the
-analysis and three recorded attempts of design note 1.2. The pull-ups are
-pfet_01v8 and not the specification's pfet_01v8_lvt, for the reasons and runs
-of design note 1.1, which the datasheet also records. The macro's layout and
-abstract are drawn (design note 13), but the macro benches still simulate the
-hand netlist of the control with estimated wires to the bank (design note
-12.1).
-The whole CI run takes longer than its 30-minute aim on eight cores and
-longer than the 80 minutes on two cores that would leave room for the
-control block's extraction (`ci-wall-time`, section 5).
+The Schmitt-trigger mode of the cell is out of reach with the
+specification's fixed feedback gate, shown by the analysis and three recorded
+attempts of design note 1.2. The pull-ups are pfet_01v8 and not the
+specification's pfet_01v8_lvt, for the reasons and runs of design note 1.1,
+which the datasheet also records. The whole CI run takes longer than its
+30-minute aim on eight cores, and on two cores its CPU time points past CI's
+120-minute limit (`ci-wall-time`, section 5). The datasheet's retention
+figure waits for a run of `make plots` on the whole extracted macro. The
+review findings R24 to R28 wait for the low-voltage mode, for which the top
+leaves room. Each has its row in `signoff/pending`.
 
 ## 5 CPU time
 
 The table gives the CPU time of one run of each bench in two `.ci/run`s on
-eight cores, of the commit before the read timing was placed again (75f22ca)
-and of the commit that cut the benches (88273d0, design note 11.13). Each
+eight cores: of the commit that cut the benches (88273d0, extracted bank,
+hand netlist of the control) and of 0ed9453 (whole extracted macro). Each
 figure is the time from the first to the last file of its run folder (one
 ngspice thread a run, six runs side by side, so each run is slower than it
-would be alone, and by a different amount in each CI run). A macro run on the
-extracted bank holds 3.34 GB (resident size of the largest process of the
-CI run), so `make signoff` runs at most one run for every 3.6 GB of memory
-and one for each core that it may use (`os.sched_getaffinity`), six on this
-24 GB machine with eight cores and two when held to two cores.
+would be alone). A macro run on the whole extracted macro holds 3.47 GiB
+(resident size of the largest process of the CI run), so `make signoff` runs
+at most one run for every 3.6 GiB of memory and one for each core that it may
+use (`os.sched_getaffinity`), six on this 24 GB machine with eight cores.
 
-| bench | runs in a sign-off | before | after |
+| bench | runs in a sign-off | bank (88273d0) | whole macro (0ed9453) |
 |---|---|---|---|
-| retention | 5 | 9.6 min (mean), 10.5 min (sf_cold) | 10.2 min (mean), 11.6 min (sf_cold) |
-| leakage | 5 | 6.2 min (mean), 7.2 min (tt) | 4.4 min (mean), 4.6 min (sf_cold) |
-| access | 10 | 4.5 min (mean), 4.9 min (tt, 0 C) | 4.4 min (mean), 4.8 min (tt, 70 C) |
-| active | 1 | 3.2 min | 3.2 min |
-| model | 5, and 5 more for its planted fault | 2.3 min | 1.8 min |
-| sense | 90 | 11 s | 16 s |
-| qsnm_ret | 156 | 1.0 s | 0.9 s |
-| qsnm_read | 5 | 0.8 s | 1.0 s |
-| logic | 1, and 2 more for its planted faults | 0.2 s | 0.2 s |
-| flow | 1 | 77 s | 80 s |
-| bank_leakage (`ulvr_bank`) | 5 | 146 s (mean), 258 s (fs_hot) | 28 s |
-| core_leakage (`ulvr_core`) | 5 | 64 s | 36 s |
-| column_read (`ulvr_column_slice`) | 5 | 37 s | 49 s |
-| predecoder (`ulvr_predecoder`) | 5 | 22 s | 16 s |
-| switch_driver (`ulvr_switch_driver`) | 5, and 5 more for its planted fault | 15 s | 11 s |
-| row_slice (`ulvr_row_slice`) | 5 | 6 s | 4 s |
+| retention | 5 | 10.2 min (mean), 11.6 min (sf_cold) | 13.0 min (mean), 13.7 min (sf_cold) |
+| leakage | 5 | 4.4 min (mean), 4.6 min (sf_cold) | 6.1 min (mean), 6.5 min (ss_cold) |
+| access | 10 | 4.4 min (mean), 4.8 min (tt, 70 C) | 5.0 min (mean), 5.2 min (tt, 70 C) |
+| active | 1 | 3.2 min | 4.5 min |
+| model | 5, and 5 more for its planted fault | 1.8 min | 2.7 min |
+| macro_leakage (`ulvr16x16_macro`) | 5 | | 2.9 min |
+| sense | 90 | 16 s | 17 s |
+| qsnm_ret | 156 | 0.9 s | 1.1 s |
+| qsnm_read | 5 | 1.0 s | 0.9 s |
+| logic | 1, and 2 more for its planted faults | 0.2 s | 0.3 s |
+| flow | 1 | 80 s (flow and timing) | 3 s (timing; the flow runs once in `make blocks`, 199 s) |
+| bank_leakage (`ulvr_bank`) | 5 | 28 s | 31 s |
+| core_leakage (`ulvr_core`) | 5 | 36 s | 34 s |
+| column_read (`ulvr_column_slice`) | 5 | 49 s | 42 s |
+| predecoder (`ulvr_predecoder`) | 5 | 16 s | 20 s |
+| switch_driver (`ulvr_switch_driver`) | 5, and 5 more for its planted fault | 11 s | 12 s |
+| row_slice (`ulvr_row_slice`) | 5 | 4 s | 5 s |
 
-The leakage, bank and core benches and the model's core deck now hold the
-checkerboard through switches that open before the first edge, in place of
-initial conditions, whose operating point cost about a second an iteration
-(design notes 11.11 and 11.13). The schedules hold reset for one edge in
-place of two, and the access bench and the model's read stop after their
-last read. The sense and column benches grew by a third to a half, because
-they now run the macro's own timing cells (design note 11.12). The retention
-bench is unchanged but for one reset edge, so its rise is the spread between
-CI runs.
-
-The whole run came to 177 CPU minutes (the `user` time of `.ci/run`),
-against 196 before. On eight cores (fresh clone, empty HOME) it took 2140 s
-of wall time, against 2570 s, which is still 6 minutes over the 30-minute
-aim. ulvr16x16 took 1580 s for its rows and 320 s for its planted faults. The
-same commit held to two cores (`taskset -c 0,1`, two runs at a time, fresh
-clone, empty HOME) took 5696 s (95 minutes) and 173 CPU minutes, against
-6271 s for the documents-only successor of 75f22ca, with 4571 s for the rows
-of ulvr16x16 and 571 s for its planted faults. That is over the 80 minutes
-that would leave room for the control block's extraction within CI's
-120-minute limit, so `ci-wall-time` stays in `signoff/pending`. On eight
-cores six memory-bound macro runs at a time carry 25 retention, leakage and
-access runs of 4 to 12 minutes each, and each of them simulates what its row
-defines: the checkerboard written, held and read back, the 400 us leakage
-hold that the cold corners need to settle, and both reads of opposite data
-at both temperatures. The cuts tried and not kept are in
-design notes 11.10, 11.11 and 11.13.
+Every macro run now loads the two routed blocks and the top's wires, and the
+model's read slice runs both blocks through their reset, so the macro
+benches take 30 to 50% longer each. The whole run came to 240 CPU minutes
+(the `user` and `system` time of `.ci/run`), against 177 before. On eight
+cores (fresh clone of 0ed9453, empty HOME) it took 3050 s of wall time,
+against 2140 s, 21 minutes over the 30-minute aim. ulvr16x16 took 1944 s for
+its rows and 464 s for its planted faults. The run was not repeated held to
+two cores. Two runs at a time would need at least 120 minutes for 240 CPU
+minutes, so it would reach CI's 120-minute limit, and `ci-wall-time` stays
+in `signoff/pending`. The last run held to two cores was of 88273d0, before
+the macro was drawn: 5696 s (95 minutes) and 173 CPU minutes.
 
 The commit that adds the behavioural view (`rtl/ulvr16x16.sv`, which the
 logic bench now runs in place of its own macro model) and documents the runs
