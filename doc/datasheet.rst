@@ -212,15 +212,14 @@ macro).
      - 0.066
      - mV
 
-The edges of the retention bench at tt show the sequence in figure 1. After
-reset the sequencer sits in RESET, and RDY rises at 90.3 ns, one edge after
-the reset synchroniser releases. RET
-rises at 390.6 ns and is sampled at the edge of 410 ns, where RDY falls. Two
-edges later VVDD starts to fall (451.8 ns) and it is within 10 mV of VRET at
-470.0 ns. RET falls at 1490.6 ns and is sampled at 1510 ns. VVDD reaches 95 %
-of VDDA at 1518.7 ns, RDY rises at 1530.4 ns, and the first word is correct
-at Q 61.6 ns after RET fell (``retention`` at tt, extracted core in the
-schematic periphery, run by ``make plots``).
+The edges of the retention sequence at tt are shown in figure 1. After
+reset the sequencer sits in RESET, and RDY rises at 71.8 ns, one edge after
+the reset synchroniser releases. RET rises at 370.6 ns and is sampled at the
+edge of 390 ns, where RDY falls. Two edges later VVDD starts to fall, and it
+is within 10 mV of VRET at 450.9 ns. RET falls at 1470.6 ns and is sampled at
+1490 ns. VVDD reaches 95 % of VDDA at 1500.7 ns, RDY rises at 1511.8 ns, and
+the first word is correct at Q 62.1 ns after RET fell (``retention_plot`` at
+tt, whole extracted macro, 0.1 ns step, run by ``make plots``).
 
 Retention charge
 ----------------
@@ -980,15 +979,15 @@ Figures
 Retention sequence
 ------------------
 
-Figure 1 shows the retention bench at tt. A checkerboard is written, RET is
+Figure 1 shows the retention sequence at tt. A checkerboard is written, RET is
 raised, VVDD falls to VRET, and after 1 us of hold RET falls, RDY rises and
 every word is read back. Q0 is shown. The hold is cut from the time axis.
 
 .. figure:: retention_waveform.png
    :width: 100%
 
-   Figure 1. Retention sequence at tt, extracted core in the schematic
-   periphery, recorded before the bank was drawn (``signoff sim signoff/ulvr16x16.toml retention --corner tt``).
+   Figure 1. Retention sequence at tt, whole extracted macro, at a 0.1 ns
+   step (``retention_plot``, ``make plots``).
 
 Butterfly curves
 ----------------
@@ -1434,8 +1433,7 @@ items stay open in ``signoff/pending``. The Schmitt-trigger mode is out of
 reach with the specification's fixed feedback gate, shown by analysis and
 three recorded attempts (section on feedback mode). The pull-ups are
 pfet_01v8 and not the specification's pfet_01v8_lvt, with the reason and runs
-in the section on the pull-up device. The list also holds the CI wall time,
-the retention figure still to be drawn from the whole extracted macro, and
+in the section on the pull-up device. The list also holds the CI wall time and
 the review findings that wait for the low-voltage mode (R24 to R28).
 
 Every macro row is met on the whole extracted macro, the bank with both

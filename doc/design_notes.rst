@@ -1225,6 +1225,17 @@ settled time says little there. Every figure moves down by 2 to 14% at the
 other corners, because VDDH is still falling slowly when the old window
 closed.
 
+12.7 The retention figure at a 0.1 ns step
+-------------------------------------------
+
+The datasheet's retention figure is drawn from ``retention_plot``, the
+retention schedule on the whole extracted macro with its step limited to
+0.1 ns in place of the sign-off bench's 4 ns. At 4 ns Q[0] rang by about
+0.1 V after each fall. The run at tt (``make plots``) took 2216 CPU seconds
+against 781 for the sign-off bench, read every word back and put the first
+read 62.149 ns after RET fell, against 62.197 ns at the 4 ns limit in the CI
+run of 0ed9453, so the sign-off bench keeps its step.
+
 13 Top layout
 =============
 

@@ -233,8 +233,7 @@ attempts of design note 1.2. The pull-ups are pfet_01v8 and not the
 specification's pfet_01v8_lvt, for the reasons and runs of design note 1.1,
 which the datasheet also records. The whole CI run takes longer than its
 30-minute aim on eight cores, and on two cores its CPU time points past CI's
-120-minute limit (`ci-wall-time`, section 5). The datasheet's retention
-figure waits for a run of `make plots` on the whole extracted macro. The
+120-minute limit (`ci-wall-time`, section 5). The
 review findings R24 to R28 wait for the low-voltage mode, for which the top
 leaves room. Each has its row in `signoff/pending`.
 
