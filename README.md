@@ -40,9 +40,11 @@ abstract (`doc/ulvr16x16_layout.png`).
 The tables below give the figures of the last whole sign-off run (`.ci/run`
 in a fresh clone of commit 0ed9453 beside the shared folder, empty HOME, on
 eight cores), which calls `make test` and so `signoff run` on each
-configuration in signoff/. The leakage figures come from the leakage bench's
-post run again on that run's waveforms with the settling rule of design note
-12.6, which the next commit carries. Every block is drawn in Magic or routed
+configuration in signoff/. The leakage figures come from the run of the next
+commit (ac32f63, same checks, five runs at a time beside the datasheet's
+retention run), which reads leakage at the end of the hold (design note
+12.6); its other figures matched those of 0ed9453, and every configuration
+ended `SIGNOFF PASS` in 3366 s. Every block is drawn in Magic or routed
 by OpenROAD and judged on its extracted netlist (capacitance only), and every
 macro row runs on the whole macro extracted from its layout: the bank, the
 always-on and timing blocks and the top's straps. signoff still labels the
