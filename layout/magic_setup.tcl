@@ -33,6 +33,16 @@ proc via3 {x y} {
     rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
 }
 
+# x of a local position in a column that may be mirrored (pitch_x of the
+# calling script)
+proc col_x {col x} {
+    global pitch_x
+    if {$col % 2} {
+        return [expr {($col + 1) * $pitch_x - $x}]
+    }
+    return [expr {$col * $pitch_x + $x}]
+}
+
 proc port_label {name layer x1 y1 x2 y2 index} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name center $layer

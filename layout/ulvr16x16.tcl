@@ -73,15 +73,6 @@ proc aon_top_pad    {x} { global block_top; pin_pad $x $block_top -1 1.00 0.14 }
 proc aon_bottom_pad {x} { global aon_y;     pin_pad $x $aon_y      1 0.80 0.21 }
 proc timing_top_pad {x} { global block_top; pin_pad $x $block_top -1 1.20 0.14 }
 
-# x of a local position in a column that may be mirrored
-proc col_x {col x} {
-    global pitch_x
-    if {$col % 2} {
-        return [expr {($col + 1) * $pitch_x - $x}]
-    }
-    return [expr {$col * $pitch_x + $x}]
-}
-
 # ----------------------------------------------------------------------------
 # Pin positions
 # ----------------------------------------------------------------------------

@@ -56,15 +56,6 @@ proc row_y {row y} {
     return [expr {$row * $pitch_y + $y}]
 }
 
-# x of a local position in a column that may be mirrored
-proc col_x {col x} {
-    global pitch_x
-    if {$col % 2} {
-        return [expr {($col + 1) * $pitch_x - $x}]
-    }
-    return [expr {$col * $pitch_x + $x}]
-}
-
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------

@@ -460,7 +460,6 @@ def slice_lines(bits=stimulus.BITS, words=stimulus.WORDS):
     for name, level in pins.items():
         lines.append(f"vin_{name} {name}_src 0 {level}")
         lines.append(f"rin_{name} {name}_src {name} {stimulus.SOURCE_OHMS}")
-    edge = f"{stimulus.EDGE:g}"
     lines.append(f"vin_clk clk_src 0 {slice_clock()}")
     lines.append(f"rin_clk clk_src clk {stimulus.SOURCE_OHMS}")
     lines.append(f"vin_rstn rstn_src 0 pwl(0 0 0.5n 0 {0.5e-9 + stimulus.EDGE:g} {{vdd}})")
