@@ -12,7 +12,7 @@ CORNER     ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist blocks layout pictures plots main nosink clockrun cellmode pullup wells crossings flow sim test pytest signoff pending clean
+.PHONY: all deps netlist blocks layout pictures plots main clockrun cellmode pullup wells crossings flow sim test pytest signoff pending clean
 
 all: deps netlist blocks layout main
 
@@ -118,10 +118,6 @@ build/spice/%.spice: build/blocks/stamp scripts/def_spice.py
 # main job: the retention bench at the typical corner
 main: deps netlist blocks layout
 	signoff sim $(CONFIG) retention --corner tt
-
-# retention with a VRET source that cannot sink, at the corner that dumps most charge
-nosink: deps netlist blocks layout
-	signoff sim $(CONFIG) retention_nosink --corner ff_hot
 
 # retention current with CLK left running, at the leakage corner
 clockrun: deps netlist blocks layout

@@ -164,9 +164,10 @@ RSTN clears RDY at once and turns the header on, but it never parks the
 bitlines. An access accepted at the edge before RSTN fell can still have its
 wordline open, and the park devices would empty both bitlines under it, so
 that access completes and returns its data. The park stays off while RSTN is
-low. RDY rises at the third edge after RSTN rises, and CLK must run for
-that. The data is kept through a reset in every state, including one that
-arrives in retention.
+low. RDY rises at the second or the third edge after RSTN rises, the second
+when RSTN rises shortly after a CLK edge. CLK must run for that. The data is
+kept through a reset in every state, including one that arrives in
+retention.
 
 Retention sequence and timing
 -----------------------------
@@ -224,17 +225,21 @@ tt, whole extracted macro, 0.1 ns step, run by ``make plots``).
 Retention charge
 ----------------
 
-A retention cycle moves charge on VRET twice. At wake, 0.92 to 1.46 pC
-leaves VRET for the macro (0.92 pC at sf_cold, 1.46 pC at ff_hot), and the
-same charge returns at entry. It is the inversion charge of the 512 feedback
-devices, whose gates sit on VRET, about 4.8 fC a cell (design note 2.3). The
-retention switch itself passes less than 2 fC at wake. At entry, VVDD first
-falls through the array towards VRET with both switches off, so only the
-last part of its charge reaches VRET. With a VRET source that cannot sink
-current, VRET stayed at 420.0 mV at ff_hot and the checkerboard read back
-without errors (``make nosink``, schematic). The retention bench feeds VRET
-through 10 ohm with 1 nF of decoupling, and VRET peaked at 422.2 mV at ff_hot
-on 0.42 V (design review R3).
+A retention cycle pushes charge into VRET twice, so the source that feeds
+VRET must sink current as well as source it. At entry, once RETON rises, the
+charge of VVDD above VRET empties through the retention switch into VRET. The
+retention bench feeds VRET through 10 ohm with 1 nF of decoupling. At ff_hot
+up to 218 uA flowed from VRET back into the bench's source at entry
+(``vret_sink_peak_ua``) and VRET peaked at 422.2 mV on 0.42 V
+(``vret_peak_mv``), both in a run before the bank was drawn (design review
+R3). At wake the rising VVDD pushes 0.92 to 1.46 pC into VRET (0.92 pC at
+sf_cold, 1.46 pC at ff_hot, ``wake_vret_charge_pc`` in the last whole
+sign-off run, whole extracted macro) through the gates of the 512
+feedback devices, whose channels invert as VVDD rises, about 4.8 fC a cell
+(design note 2.3). The retention switch itself passes less than 2 fC at wake.
+Between cycles only the retention current takes charge off VRET, 3.04 nA at
+ff_hot (about 3 mV a millisecond on 1 nF) and a few picoamperes at the cold
+corners, so on a source that cannot sink VRET climbs with every cycle.
 
 Electrical characteristics
 ==========================
@@ -286,8 +291,10 @@ Results at every corner
 The table below gives each row of the specification and of the project at
 every corner, from the last whole sign-off run (``.ci/run``, which runs
 ``signoff run`` on every configuration). The QSNM rows run on the extracted
-cell. The other rows run the whole macro extracted from its layout, with the
-leakage figures read at the end of the hold (design note 12.6).
+cell. The other rows run the whole macro extracted from its layout. The
+leakage figures are the currents at the end of the leakage bench's 400 us
+hold (design note 12.6); in the first microseconds after entry VRET takes
+current back from the array.
 
 .. list-table::
    :header-rows: 1
@@ -1322,7 +1329,8 @@ The delays are module parameters with the values below.
      - RETON low to HDRG 0.2 V below VDDA
    * - VVDD_RISE_NS
      - 5.99
-     - header on to VVDD at 95 % of VDDA
+     - header on to VVDD at 95 % of VDDA, from the switch driver bench with
+       3 pF on VVDD
    * - FLOAT_LIMIT_NS
      - 1000
      - longest floating VVDD that keeps the data
@@ -1330,8 +1338,10 @@ The delays are module parameters with the values below.
      - 1.0
      - sampling edge to the open wordline
    * - READ_NS
-     - 1.9
-     - sampling edge to Q
+     - 2.60
+     - sampling edge to Q, the whole macro's read access at tt in the table
+       of results; the circuit's Q comes up to 4.18 ns after the edge, the
+       access maximum of that table (ss_cold)
 
 The view contains delays and processes that fork at the clock edge, so it is
 compiled by Icarus only and never by Yosys:

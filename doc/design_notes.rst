@@ -181,15 +181,16 @@ at fs_hot on the same bench.
 
 The retention bench reads 1.217 pC into VRET at wake with a 90.7 uA peak at
 ff_hot, and 0.737 pC at sf_cold (``retention``, schematic). A scratch deck,
-not kept, fed the array's VRET pins apart from the switch and put 1.217 pC
-(ff_hot) and 0.734 pC (sf_cold) into the array and -0.002 pC into the
+not kept, fed the array's VRET pins apart from the switch: 1.217 pC (ff_hot)
+and 0.734 pC (sf_cold) came from the array's pins and -0.002 pC from the
 retention switch. The charge belongs to the feedback devices, whose gates sit
 on VRET. As VVDD rises the channel under each conducting feedback gate
-inverts, about 4.8 fC a cell, and the same charge leaves VRET again at entry.
-The switches did not overlap, so the failing case of finding R17 was misread.
-The retention switch itself passes -1.3 to -2.0 fC at wake at every corner
-(``switch_driver``), which is RETON's falling edge coupling through its
-overlap capacitance.
+inverts, about 4.8 fC a cell. At entry VVDD's charge above VRET empties into
+VRET through the retention switch, so VRET takes in charge then too
+(datasheet, retention charge). The switches did not overlap, so the failing
+case of finding R17 was misread. The retention switch itself passes -1.3 to
+-2.0 fC at wake at every corner (``switch_driver``), which is RETON's falling
+edge coupling through its overlap capacitance.
 
 The interlock did depend on timing, however. The header pull-down started
 once RETONB passed an nFET threshold, while RETON was still high, and was safe

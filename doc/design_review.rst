@@ -44,12 +44,11 @@ reading of the plan.
        rises only once the header gate is within 0.2 V of VDDH.
      - retention bench feeds VRET through 10 ohm and 1 nF and prints
        ``vret_peak_mv`` (422.2 mV at ff_hot on 0.42 V) and
-       ``vret_sink_peak_ua`` (218 uA at ff_hot). ``benches/switch_driver.sp``
-       prints the dead times. ``make nosink`` runs the retention bench at
-       ff_hot with VRET fed through a diode that cannot sink, outside CI.
-       That run read back with 0 bit errors and VRET stayed at 420.0 mV,
-       because VVDD falls to 0.47 V through the array before RETON rises
-       (schematic).
+       ``vret_sink_peak_ua`` (218 uA at ff_hot), both in a run before the
+       bank was drawn. ``benches/switch_driver.sp`` prints the dead times.
+       VVDD's charge above VRET still enters VRET through the retention
+       switch at entry, so the VRET source must sink current (datasheet,
+       retention charge).
    * - R4
      - The feedback device cannot hold the PD1-PD2 node at fs, 70 C, so the
        hysteresis is lost in retention.

@@ -5,18 +5,20 @@
 `timescale 1ns / 1ps
 
 module ulvr16x16 #(
-    // Switch driver at tt, from signoff sim of switch_driver, schematic
+    // Switch driver at tt, from signoff sim of switch_driver, schematic, with
+    // 3 pF on VVDD in place of the array
     parameter realtime HEADER_OFF_NS  = 0.34,   // SLEEP rise to HDRG within 0.2 V of VDDA
     parameter realtime RETON_ON_NS    = 0.23,   // then to RETON above 10 %
     parameter realtime RETON_OFF_NS   = 0.31,   // SLEEP fall to RETON below 10 %
     parameter realtime HEADER_ON_NS   = 0.78,   // then to HDRG 0.2 V below VDDA
-    parameter realtime VVDD_RISE_NS   = 5.99,   // then to VVDD at 95 % of VDDA
+    parameter realtime VVDD_RISE_NS   = 5.99,   // then to VVDD at 95 % of VDDA, 3 pF
 
     // Hold limit, wordline at tt (extracted core), read_access at tt, 0 C
-    // (extracted bank)
+    // (whole extracted macro, results table); the circuit's Q comes up to
+    // 4.18 ns after the edge, at ss_cold
     parameter realtime FLOAT_LIMIT_NS = 1000.0,
     parameter realtime WORDLINE_NS    = 1.0,
-    parameter realtime READ_NS        = 1.9
+    parameter realtime READ_NS        = 2.60
 ) (
     input  logic        CLK,
     input  logic        EN,

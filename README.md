@@ -42,14 +42,15 @@ in a fresh clone of commit 0ed9453 beside the shared folder, empty HOME, on
 eight cores), which calls `make test` and so `signoff run` on each
 configuration in signoff/. The leakage figures come from the run of the next
 commit (ac32f63, same checks, five runs at a time beside the datasheet's
-retention run), which reads leakage at the end of the hold (design note
-12.6); its other figures matched those of 0ed9453, and every configuration
-ended `SIGNOFF PASS` in 3366 s. Every block is drawn in Magic or routed
-by OpenROAD and judged on its extracted netlist (capacitance only), and every
-macro row runs on the whole macro extracted from its layout: the bank, the
-always-on and timing blocks and the top's straps. signoff still labels the
-macro rows 'schematic', because the next stage on each output (a kit
-inv_4 in the bench) is not drawn.
+retention run). They are the currents at the end of the leakage bench's 400
+us hold (design note 12.6); in the first microseconds after entry VRET takes
+current back from the array. The other figures of that run matched those of
+0ed9453, and every configuration ended `SIGNOFF PASS` in 3366 s. Every block
+is drawn in Magic or routed by OpenROAD and judged on its extracted netlist
+(capacitance only), and every macro row runs on the whole macro extracted
+from its layout: the bank, the always-on and timing blocks and the top's
+straps. signoff still labels the macro rows 'schematic', because the next
+stage on each output (a kit inv_4 in the bench) is not drawn.
 
 The first table gives each row at every corner.
 
@@ -182,7 +183,6 @@ CI, and their last results are in the design notes:
 
 | target | what it runs |
 |---|---|
-| `make nosink` | retention bench at ff_hot with a VRET source that cannot sink current |
 | `make clockrun` | leakage bench at ff_hot with CLK running at 50 MHz through retention (note 5.7) |
 | `make cellmode` | the cell benches on the landed cell and its feedback variants (note 1.2) |
 | `make pullup` | the cell with pfet_01v8_lvt pull-ups at ff_hot and fs_hot (note 1.1) |
