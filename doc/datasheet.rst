@@ -225,21 +225,21 @@ tt, whole extracted macro, 0.1 ns step, run by ``make plots``).
 Retention charge
 ----------------
 
-A retention cycle pushes charge into VRET twice, so the source that feeds
-VRET must sink current as well as source it. At entry, once RETON rises, the
-charge of VVDD above VRET empties through the retention switch into VRET. The
+A retention cycle pushes charge into VRET twice, so the source that feeds VRET
+must sink current as well as source it. At entry, once RETON rises, the charge
+of VVDD above VRET empties through the retention switch into VRET. The
 retention bench feeds VRET through 10 ohm with 1 nF of decoupling. At ff_hot
-up to 218 uA flowed from VRET back into the bench's source at entry
-(``vret_sink_peak_ua``) and VRET peaked at 422.2 mV on 0.42 V
-(``vret_peak_mv``), both in a run before the bank was drawn (design review
-R3). At wake the rising VVDD pushes 0.92 to 1.46 pC into VRET (0.92 pC at
-sf_cold, 1.46 pC at ff_hot, ``wake_vret_charge_pc`` in the last whole
-sign-off run, whole extracted macro) through the gates of the 512
-feedback devices, whose channels invert as VVDD rises, about 4.8 fC a cell
-(design note 2.3). The retention switch itself passes less than 2 fC at wake.
-Between cycles only the retention current takes charge off VRET, 3.04 nA at
-ff_hot (about 3 mV a millisecond on 1 nF) and a few picoamperes at the cold
-corners, so on a source that cannot sink VRET climbs with every cycle.
+up to 268 uA flowed from VRET back into the bench's source at entry
+(``vret_sink_peak_ua``) and VRET peaked at 422.7 mV on 0.42 V
+(``vret_peak_mv``), whole extracted macro, sign-off run of commit 5cd0903
+(design review R3). At wake the rising VVDD pushes 0.92 to 1.46 pC into VRET
+(0.92 pC at sf_cold, 1.46 pC at ff_hot, ``wake_vret_charge_pc`` in the same
+run) through the gates of the 512 feedback devices, whose channels invert as
+VVDD rises, about 4.8 fC a cell (design note 2.3). The retention switch itself
+passes less than 2 fC at wake. Between cycles only the retention current takes
+charge off VRET, 3.04 nA at ff_hot (about 3 mV a millisecond on 1 nF) and a
+few picoamperes at the cold corners, so on a source that cannot sink VRET
+climbs with every cycle.
 
 Electrical characteristics
 ==========================

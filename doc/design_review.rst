@@ -43,12 +43,12 @@ reading of the plan.
      - The switch driver turns the header off hard and on slowly, and RETON
        rises only once the header gate is within 0.2 V of VDDH.
      - retention bench feeds VRET through 10 ohm and 1 nF and prints
-       ``vret_peak_mv`` (422.2 mV at ff_hot on 0.42 V) and
-       ``vret_sink_peak_ua`` (218 uA at ff_hot), both in a run before the
-       bank was drawn. ``benches/switch_driver.sp`` prints the dead times.
-       VVDD's charge above VRET still enters VRET through the retention
-       switch at entry, so the VRET source must sink current (datasheet,
-       retention charge).
+       ``vret_peak_mv`` (422.7 mV at ff_hot on 0.42 V) and
+       ``vret_sink_peak_ua`` (268 uA at ff_hot), whole extracted macro,
+       sign-off run of commit 5cd0903. ``benches/switch_driver.sp`` prints
+       the dead times. VVDD's charge above VRET still enters VRET through
+       the retention switch at entry, so the VRET source must sink current
+       (datasheet, retention charge).
    * - R4
      - The feedback device cannot hold the PD1-PD2 node at fs, 70 C, so the
        hysteresis is lost in retention.
