@@ -238,8 +238,8 @@ run) through the gates of the 512 feedback devices, whose channels invert as
 VVDD rises, about 4.8 fC a cell (design note 2.3). The retention switch itself
 passes less than 2 fC at wake. Between cycles only the retention current takes
 charge off VRET, 3.04 nA at ff_hot (about 3 mV a millisecond on 1 nF) and a
-few picoamperes at the cold corners, so on a source that cannot sink VRET
-climbs with every cycle.
+few picoamperes at the cold corners (table of results), so on a source that
+cannot sink VRET climbs with every cycle.
 
 Electrical characteristics
 ==========================

@@ -185,9 +185,7 @@ not kept, fed the array's VRET pins apart from the switch: 1.217 pC (ff_hot)
 and 0.734 pC (sf_cold) came from the array's pins and -0.002 pC from the
 retention switch. The charge belongs to the feedback devices, whose gates sit
 on VRET. As VVDD rises the channel under each conducting feedback gate
-inverts, about 4.8 fC a cell. At entry VVDD's charge above VRET empties into
-VRET through the retention switch, so VRET takes in charge then too
-(datasheet, retention charge). The switches did not overlap, so the failing
+inverts, about 4.8 fC a cell. The switches did not overlap, so the failing
 case of finding R17 was misread. The retention switch itself passes -1.3 to
 -2.0 fC at wake at every corner (``switch_driver``), which is RETON's falling
 edge coupling through its overlap capacitance.

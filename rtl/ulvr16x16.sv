@@ -11,7 +11,7 @@ module ulvr16x16 #(
     parameter realtime RETON_ON_NS    = 0.23,   // then to RETON above 10 %
     parameter realtime RETON_OFF_NS   = 0.31,   // SLEEP fall to RETON below 10 %
     parameter realtime HEADER_ON_NS   = 0.78,   // then to HDRG 0.2 V below VDDA
-    parameter realtime VVDD_RISE_NS   = 5.99,   // then to VVDD at 95 % of VDDA, 3 pF
+    parameter realtime VVDD_RISE_NS   = 5.99,   // then to VVDD at 95 % of VDDA
 
     // Hold limit, wordline at tt (extracted core), read_access at tt, 0 C
     // (whole extracted macro, results table); the circuit's Q comes up to
